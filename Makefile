@@ -1,0 +1,19 @@
+# kawa-tally
+CONFIG := signoff/kawa_tally.toml
+PYTHON ?= python3
+CORNER ?= typical
+
+.PHONY: sim test pytest signoff
+
+# Whole modulator at half of full scale, one corner
+sim:
+	signoff sim $(CONFIG) modulator --corner $(CORNER)
+
+# Measurement tests, then the whole sign-off
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	signoff run $(CONFIG)

@@ -1,0 +1,40 @@
+modulator: fraction of ones at a DC input, from sleep
+.include ../circuits/modulator.sp
+.param input_fraction=0.5
+.param period={1/20.48e6}
+
+* Supplies
+vsup vdd 0 {vdd}
+vload vddl 0 {vdd}
+
+* Reference and input through their source impedances
+vref vref_src 0 0.5
+rref vref_src vref 1k
+vinp inp_src 0 {0.9 + 0.25*input_fraction}
+vinn inn_src 0 {0.9 - 0.25*input_fraction}
+rinp inp_src inp 100
+rinn inn_src inn 100
+cinp inp 0 1p
+cinn inn 0 1p
+
+* Clock and enable with real edges
+vclk clk_src 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
+rclk clk_src clk 50
+ven enable_src 0 pwl(0 0 1n 0 1.5n {vdd})
+ren enable_src enable 50
+
+* Device under test
+xmod inp inn vref clk enable bit vdd 0 modulator
+
+* Next stage on bit
+xload bit 0 0 vddl vddl bit_load sky130_fd_sc_hd__inv_1
+
+.tran 0.5n {290.5*period}
+.meas tran isup avg i(vsup) from={32.5*period} to={288.5*period}
+.meas tran power_mw param='-isup*vdd*1e3'
+.control
+save v(clk) v(enable) v(bit) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)
+run
+write modulator.raw v(clk) v(enable) v(bit) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n)
+.endc
+.end

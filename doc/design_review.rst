@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+specification and working concrete cases through it by hand and with
+ideal-loop arithmetic. A second reading of the plan added case 14. The table
+holds every fault that was shown with a failing case, the fix taken, and the
+bench or run that covers it now. Where the part that a case concerns does not
+exist yet, the case stands in ``signoff/pending`` and the cover named here
+comes with that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - OTA2 sized for 230 MHz crosses over where the pole of R2 parallel Rz
+       with the virtual-ground capacitance (15 to 30 fF) sits, so the
+       differential loop of the second integrator keeps only 34 to 52 degrees.
+     - breaks the phase-margin row of the second integrator
+     - OTA2 set near 80 MHz by its phase margin with the virtual-ground
+       capacitance drawn into the schematic (resistor ends, gates, DAC2 and
+       reset drains, wiring). Rz is 44 kOhm. The lag of the proportional path
+       is left to the model as excess delay.
+     - ``integrator2_loops`` (pm_diff_deg) at every corner
+   * - 2
+     - Only full scale is a resistor ratio. The loop coefficients follow RC,
+       which is 0.78 of typical at fast and 1.32 at slow_hot, so with the
+       first values v2 peaked at 0.28 V per side at typical and up to 0.97 V at
+       fast.
+     - breaks the 0.25 V swing, and about 9 dB of SNDR at fast
+     - Typical placed at 1.15 times the nominal coefficients (C1 9 pF,
+       C2 0.83 pF, Rz 44 kOhm, I2 0.53 uA).
+     - ``modulator`` prints v1 and v2 peaks per side at every corner. The
+       model's swing sweep comes with the model.
+   * - 3
+     - A standard PMOS input pair in the bias OTA at a 0.5 V input has no tail
+       headroom at the slow corner.
+     - breaks the bias at slow
+     - pfet_01v8_lvt input pair.
+     - ``bias_loop`` and ``bias_startup`` at slow, ``wake`` at every corner
+   * - 4
+     - The wake steps are sequential (VCM, then CMFB), 1.8 us against 2 us,
+       and 1.8 times the bias OTA's offset lands in VCM.
+     - costs the wake margin
+     - VCM is made in the bias branch by a resistor ratio and settles with
+       the bias, the OTAs follow. A common-mode budget of 5 mV for VCM and
+       3 mV for the CMFB residual.
+     - ``wake`` at every corner, printing the final common modes
+   * - 5
+     - The decimator counted its 41 cycles from an asynchronous enable, so
+       the first counted bit could come before 2 us.
+     - breaks the meaning of the valid flag
+     - Enable is synchronised by two flip-flops and the count starts at the
+       synchronised edge.
+     - the decimator bench, with enable edges at several clock phases (pending
+       with the decimator)
+   * - 6
+     - The phase-margin rows need the differential, CMFB and bias loops
+       broken for a probe, but those loops close inside cells, and a probe
+       inside a drawn cell fails LVS. The noise bench's DC servo has the same
+       problem.
+     - leaves five rows without a measurement
+     - Each loop's break point is a pair of cell ports that the top level
+       joins, and the virtual grounds are probe ports.
+     - ``integrator1_loops``, ``integrator2_loops``, ``bias_loop`` and
+       ``noise`` insert their probes at the break ports. The LVS of the drawn
+       first integrator with those pins comes with the layout.
+   * - 7
+     - .noise referred to one input pin reads twice the differential figure.
+     - lesser
+     - The noise bench refers to a differential input source.
+     - ``noise``
+   * - 8
+     - OTA1's DC gain was stated with R2 alone as the load. The CMFB sense
+       resistors load it too, and their capacitance sits in the CMFB loop.
+     - lesser
+     - Every load is in the schematic and the bench.
+     - ``integrator1_loops`` (pm_cm_deg)
+   * - 9
+     - The kit's res_high_po model has no voltage coefficient and no flicker
+       noise.
+     - lesser
+     - Wide units for Rin and Rbias. The noise figure and the datasheet state
+       that neither effect is simulated.
+     - none by simulation; stated in the datasheet
+   * - 10
+     - Power-down and start-up could drive the same gate in sleep.
+     - lesser
+     - The start-up path is disabled in sleep.
+     - ``wake`` prints the sleep current
+   * - 11
+     - U falls to about 11 mV at slow_hot, so quantizer hysteresis matters
+       more.
+     - lesser
+     - The quantizer bench prints the hysteresis for the model.
+     - ``quantizer``
+   * - 12
+     - At half scale the bit pattern is not strictly periodic, so model and
+       transistors may differ by 1 or 2 ones in 256.
+     - lesser
+     - Accepted as margin within the 0.015 agreement.
+     - the agreement goals (pending with the model)
+   * - 13
+     - CI time.
+     - lesser
+     - Rows with mismatch samples run at typical only.
+     - the CPU times in the design notes
+   * - 14
+     - The power manager lowers enable and stops the clock for sleep. The
+       decimator's enable synchroniser receives no edge and keeps its ones, so
+       after wake the 41-cycle wait and the filter fill do not restart, and
+       the next strobe flags as valid a word that mixes bits from before
+       sleep with bits from the wake transient. A bench with a free-running
+       clock passes.
+     - breaks the meaning of the valid flag
+     - Enable low clears the synchroniser, the wake counter and the valid
+       flag asynchronously, with the release synchronised to the clock.
+     - a decimator bench case that stops the clock before enable falls and
+       restarts it after enable rises (pending with the decimator)

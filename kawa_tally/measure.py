@@ -1,0 +1,110 @@
+"""Fraction of ones, SNDR and wake time."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform that the measurement can't read."""
+
+
+def rising_edges(time, clock, threshold):
+    """Times at which the clock crosses the threshold upwards, interpolated."""
+    above = clock >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(index) == 0:
+        raise MeasureError("the clock never rises")
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = clock[index], clock[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def ones_fraction(time, bit, edges, first, count, threshold):
+    """Fraction of ones among the bits decided at rising edges first .. first+count-1.
+
+    A bit decided at edge k is retimed on the following falling edge, so it is
+    read at edge k+1, half a period after it settled.
+    """
+    if first < 0 or count < 1:
+        raise MeasureError("the window must hold at least one cycle")
+    if first + count >= len(edges):
+        raise MeasureError(f"the run has {len(edges)} rising edges, the window needs {first + count + 1}")
+    samples = np.interp(edges[first + 1:first + count + 1], time, bit)
+    low, high = threshold * 0.4, threshold * 1.6
+    if np.any((samples > low) & (samples < high)):
+        raise MeasureError("a bit was read between the logic levels")
+    return float(np.mean(samples > threshold))
+
+
+def sndr_db(bits, sample_rate, tone, band, signal_bins=3):
+    """SNDR of a bitstream (levels +1/-1 or 1/0) through a Hann window, in dB.
+
+    The tone must fall on a bin. Power within signal_bins of the tone is signal,
+    the rest of the band noise and distortion, with the lowest bins (DC leakage)
+    left out.
+    """
+    samples = np.asarray(bits, dtype=float)
+    length = len(samples)
+    if length < 64:
+        raise MeasureError("too few samples for an FFT")
+    resolution = sample_rate / length
+    tone_bin = tone / resolution
+    if abs(tone_bin - round(tone_bin)) > 1e-6:
+        raise MeasureError(f"the tone {tone} Hz is not coherent with {length} samples")
+    tone_bin = int(round(tone_bin))
+    band_bin = int(np.floor(band / resolution))
+    if not signal_bins < tone_bin <= band_bin - signal_bins:
+        raise MeasureError("the tone must lie inside the band")
+
+    # Window and power spectrum
+    window = np.hanning(length)
+    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+    signal = spectrum[tone_bin - signal_bins:tone_bin + signal_bins + 1].sum()
+    noise = spectrum[signal_bins:band_bin + 1].sum() - signal
+    if noise <= 0 or signal <= 0:
+        raise MeasureError("no noise or no signal in the band")
+    return float(10 * np.log10(signal / noise))
+
+
+def cycle_means(time, value, edges):
+    """Mean of the value over each clock period between consecutive edges."""
+    means = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time > start) & (time < stop)
+        points_t = np.concatenate(([start], time[inside], [stop]))
+        points_v = np.interp(points_t, time, value)
+        means.append(np.trapezoid(points_v, points_t) / (stop - start))
+    return np.array(means)
+
+
+def wake_time(time, supply_current, common_modes, edges, enable_time,
+              current_tolerance=0.02, level=0.9, level_tolerance=0.01, final_cycles=10):
+    """Time from enable to the first bit after which the channel stays valid.
+
+    Each period between rising clock edges is valid when its mean supply
+    current lies within current_tolerance of the final value (the mean of the
+    last final_cycles periods) and the mean of every common mode lies within
+    level_tolerance of level. The bit decided at the edge that opens the first
+    period of the lasting valid run is delivered half a period later.
+    """
+    edges = np.asarray(edges)
+    edges = edges[edges > enable_time]
+    if len(edges) < final_cycles + 2:
+        raise MeasureError("too few clock periods after enable")
+    current = cycle_means(time, supply_current, edges)
+    final = current[-final_cycles:].mean()
+    if final == 0:
+        raise MeasureError("the final supply current is zero")
+    valid = np.abs(current / final - 1) <= current_tolerance
+    for mode in common_modes:
+        valid &= np.abs(cycle_means(time, mode, edges) - level) <= level_tolerance
+    if not valid[-1]:
+        raise MeasureError("the channel is not valid at the end of the run")
+    invalid = np.nonzero(~valid)[0]
+    first = invalid[-1] + 1 if len(invalid) else 0
+    period = edges[first + 1] - edges[first]
+    return float(edges[first] + period / 2 - enable_time)
+
+
+def peak_deviation(values, level):
+    """Largest distance from level over several traces."""
+    return float(max(np.max(np.abs(np.asarray(trace) - level)) for trace in values))

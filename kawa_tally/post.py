@@ -1,0 +1,78 @@
+"""Figures that the modulator and wake benches print after their runs."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, raw
+
+FIRST_CYCLE = 32
+CYCLES = 256
+COMMON_MODE = 0.9
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise raw.RawError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def modulator(folder, vdd):
+    """Fraction of ones over cycles 32 to 287, and the integrators' swing there."""
+    nodes = ["v(xmod.v1p)", "v(xmod.v1n)", "v(xmod.v2p)", "v(xmod.v2n)"]
+    time, traces = raw.read(folder / "modulator.raw", ["v(clk)", "v(enable)", "v(bit)", *nodes])
+    enable = measure.rising_edges(time, traces["v(enable)"], vdd / 2)[0]
+    edges = measure.rising_edges(time, traces["v(clk)"], vdd / 2)
+    edges = edges[edges > enable]
+    raw.figure("ones", measure.ones_fraction(time, traces["v(bit)"], edges, FIRST_CYCLE, CYCLES, vdd / 2))
+
+    # Swing and common modes over the same window
+    inside = (time >= edges[FIRST_CYCLE]) & (time <= edges[FIRST_CYCLE + CYCLES])
+    for node in nodes:
+        side = node[7:-1]
+        raw.figure(f"{side}_peak_v", measure.peak_deviation([traces[node][inside]], COMMON_MODE))
+    for stage in ("v1", "v2"):
+        mode = (traces[f"v(xmod.{stage}p)"] + traces[f"v(xmod.{stage}n)"]) / 2
+        raw.figure(f"{stage}_cm_v", float(np.mean(mode[inside])))
+
+
+def wake(folder, vdd):
+    """Enable to the first valid bit."""
+    nodes = ["v(xmod.v1p)", "v(xmod.v1n)", "v(xmod.v2p)", "v(xmod.v2n)"]
+    time, traces = raw.read(folder / "wake.raw", ["v(clk)", "v(enable)", "i(vsup)", *nodes])
+    enable = measure.rising_edges(time, traces["v(enable)"], vdd / 2)[0]
+    edges = measure.rising_edges(time, traces["v(clk)"], vdd / 2)
+    modes = [(traces[f"v(xmod.{stage}p)"] + traces[f"v(xmod.{stage}n)"]) / 2 for stage in ("v1", "v2")]
+    current = -traces["i(vsup)"]
+    seconds = measure.wake_time(time, current, modes, edges, enable)
+    raw.figure("wake_us", seconds * 1e6)
+    raw.figure("final_supply_ua", float(measure.cycle_means(time, current, edges[-11:]).mean() * 1e6))
+    for stage, mode in zip(("v1", "v2"), modes):
+        raw.figure(f"{stage}_cm_final_v", float(measure.cycle_means(time, mode, edges[-11:]).mean()))
+
+
+BENCHES = {"modulator": modulator, "wake": wake}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m kawa_tally.post {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    print(f"measuring {argv[0]} in {run_folder()}", flush=True)
+    try:
+        BENCHES[argv[0]](run_folder(), supply())
+    except (raw.RawError, measure.MeasureError) as error:
+        print(f"error: {error}", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,216 @@
+"""Known-answer tests of the bench measurements."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kawa_tally import measure, raw
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 50e-9
+
+
+@pytest.fixture(scope="module")
+def bitstream(tmp_path_factory):
+    """Run the bitstream case in ngspice and return its raw file."""
+    folder = tmp_path_factory.mktemp("bitstream")
+    shutil.copy(CASES / "bitstream.sp", folder)
+    done = subprocess.run(["ngspice", "-b", "bitstream.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / "bitstream.raw"
+
+
+def clock_and_bits(pattern, cycles):
+    """A clock with rising edges at (k + 1/2) T and bits retimed on the falling edges."""
+    time = np.arange(0, (cycles + 1) * PERIOD, PERIOD / 100)
+    phase = (time / PERIOD) % 1
+    clock = np.where((phase >= 0.5), 1.8, 0.0)
+    # the bit decided at rising edge k appears at the falling edge (k + 1) T
+    decided = np.floor(time / PERIOD - 1).astype(int)
+    bits = np.array([pattern[k % len(pattern)] if k >= 0 else 0 for k in decided]) * 1.8
+    return time, clock, bits
+
+
+# Fraction of ones
+
+def test_ones_from_ngspice_raw(bitstream):
+    time, traces = raw.read(bitstream, ["v(clk)", "v(bit)"])
+    edges = measure.rising_edges(time, traces["v(clk)"], 0.9)
+    assert measure.ones_fraction(time, traces["v(bit)"], edges, 32, 256, 0.9) == pytest.approx(0.75)
+
+
+def test_ones_window_starts_at_the_right_edge(bitstream):
+    time, traces = raw.read(bitstream, ["v(clk)", "v(bit)"])
+    edges = measure.rising_edges(time, traces["v(clk)"], 0.9)
+    # decisions 32 33 34 are 1 1 0, decisions 35 36 37 are 1 1 1
+    assert measure.ones_fraction(time, traces["v(bit)"], edges, 32, 3, 0.9) == pytest.approx(2 / 3)
+    assert measure.ones_fraction(time, traces["v(bit)"], edges, 35, 3, 0.9) == pytest.approx(1.0)
+
+
+def test_ones_synthetic_quarter():
+    time, clock, bits = clock_and_bits([1, 0, 0, 0], 300)
+    edges = measure.rising_edges(time, clock, 0.9)
+    assert measure.ones_fraction(time, bits, edges, 32, 256, 0.9) == pytest.approx(0.25)
+
+
+def test_ones_rejects_a_read_on_the_falling_edge():
+    time, clock, bits = clock_and_bits([1, 0], 100)
+    falling = measure.rising_edges(time, 1.8 - clock, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.ones_fraction(time, bits, falling, 10, 20, 0.9)
+
+
+def test_ones_rejects_a_short_run():
+    time, clock, bits = clock_and_bits([1, 0], 100)
+    edges = measure.rising_edges(time, clock, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.ones_fraction(time, bits, edges, 32, 256, 0.9)
+
+
+def test_no_clock_fails():
+    time = np.linspace(0, 1e-6, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.rising_edges(time, np.zeros_like(time), 0.9)
+
+
+# SNDR
+
+def tones(amplitude, spur, spur_bin=77, length=8192, tone_bin=13):
+    n = np.arange(length)
+    return amplitude * np.sin(2 * np.pi * tone_bin * n / length) + spur * np.sin(2 * np.pi * spur_bin * n / length)
+
+
+def test_sndr_of_two_tones():
+    rate = 8192.0
+    assert measure.sndr_db(tones(0.5, 0.005), rate, 13, 100) == pytest.approx(40.0, abs=0.05)
+
+
+def test_sndr_doubles_with_amplitude():
+    rate = 8192.0
+    low = measure.sndr_db(tones(0.25, 0.005), rate, 13, 100)
+    high = measure.sndr_db(tones(0.5, 0.005), rate, 13, 100)
+    assert high - low == pytest.approx(6.02, abs=0.05)
+
+
+def test_sndr_ignores_noise_out_of_band():
+    rate = 8192.0
+    signal = tones(0.5, 0.005) + 0.3 * np.sin(2 * np.pi * 900 * np.arange(8192) / 8192)
+    assert measure.sndr_db(signal, rate, 13, 100) == pytest.approx(40.0, abs=0.05)
+
+
+def test_sndr_counts_spur_in_band():
+    rate = 8192.0
+    wide = measure.sndr_db(tones(0.5, 0.005, spur_bin=150), rate, 13, 200)
+    narrow = measure.sndr_db(tones(0.5, 0.005, spur_bin=150) + 0.005 * np.sin(2 * np.pi * 40 * np.arange(8192) / 8192), rate, 13, 100)
+    assert wide == pytest.approx(40.0, abs=0.05)
+    assert narrow == pytest.approx(40.0, abs=0.05)
+
+
+def test_sndr_rejects_incoherent_tone():
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(tones(0.5, 0.005), 8192.0, 13.5, 100)
+
+
+# Wake time
+
+def wake_case(current_settles, first_settles, second_settles, cycles=100, enable=2):
+    """Waveforms that settle at the given clock periods after enable."""
+    time = np.arange(0, (cycles + 0.5) * PERIOD, PERIOD / 50)
+    edges = (np.arange(cycles) + 0.5) * PERIOD
+    period_index = np.floor(time / PERIOD - 0.5).astype(int)
+    current = np.where(period_index < current_settles + enable, 400e-6 * 1.05, 400e-6)
+    first = np.where(period_index < first_settles + enable, 0.92, 0.9)
+    second = np.where(period_index < second_settles + enable, 0.88, 0.9)
+    return time, current, [first, second], edges, enable * PERIOD
+
+
+def expected(settles, enable=2):
+    return (settles + enable + 0.5 + 0.5) * PERIOD - enable * PERIOD
+
+
+def test_wake_follows_the_last_signal_to_settle():
+    time, current, modes, edges, enable = wake_case(10, 30, 20)
+    assert measure.wake_time(time, current, modes, edges, enable) == pytest.approx(expected(30), rel=1e-6)
+
+
+def test_wake_worst_in_both_orders():
+    time, current, modes, edges, enable = wake_case(10, 20, 30)
+    assert measure.wake_time(time, current, modes, edges, enable) == pytest.approx(expected(30), rel=1e-6)
+    assert measure.wake_time(time, current, modes[::-1], edges, enable) == pytest.approx(expected(30), rel=1e-6)
+
+
+def test_wake_current_can_decide():
+    time, current, modes, edges, enable = wake_case(40, 20, 30)
+    assert measure.wake_time(time, current, modes, edges, enable) == pytest.approx(expected(40), rel=1e-6)
+
+
+def test_wake_current_below_final_counts_too():
+    time, current, modes, edges, enable = wake_case(40, 20, 30)
+    low = np.where(current > 400e-6, 400e-6 * 0.95, 400e-6)
+    assert measure.wake_time(time, low, modes, edges, enable) == pytest.approx(expected(40), rel=1e-6)
+
+
+def test_wake_within_tolerance_is_valid():
+    time, current, modes, edges, enable = wake_case(40, 20, 30)
+    near = np.where(current > 400e-6, 400e-6 * 1.01, 400e-6)
+    assert measure.wake_time(time, near, modes, edges, enable) == pytest.approx(expected(30), rel=1e-6)
+
+
+def test_wake_common_mode_offset_fails_either_sign():
+    time, current, modes, edges, enable = wake_case(10, 20, 30)
+    for shift in (0.015, -0.015):
+        with pytest.raises(measure.MeasureError):
+            measure.wake_time(time, current, [modes[0] + shift, modes[1]], edges, enable)
+
+
+def test_peak_deviation_worst_in_both_orders():
+    one, two = np.array([0.9, 1.05, 0.85]), np.array([0.9, 0.7, 0.95])
+    assert measure.peak_deviation([one, two], 0.9) == pytest.approx(0.2)
+    assert measure.peak_deviation([two, one], 0.9) == pytest.approx(0.2)
+
+
+# Raw files
+
+def test_truncated_raw_fails(bitstream, tmp_path):
+    data = bitstream.read_bytes()
+    for cut in (1, 8, len(data) // 2):
+        broken = tmp_path / f"cut{cut}.raw"
+        broken.write_bytes(data[:-cut])
+        with pytest.raises(raw.RawError):
+            raw.read(broken, ["v(clk)", "v(bit)"])
+
+
+def test_garbled_header_fails(bitstream, tmp_path):
+    broken = tmp_path / "header.raw"
+    broken.write_bytes(bitstream.read_bytes().replace(b"No. Points:", b"No. Pints:", 1))
+    with pytest.raises(raw.RawError):
+        raw.read(broken, ["v(clk)", "v(bit)"])
+
+
+def test_garbled_time_axis_fails(bitstream, tmp_path):
+    data = bytearray(bitstream.read_bytes())
+    start = data.index(b"Binary:\n") + len(b"Binary:\n")
+    # overwrite the third point's time with a huge value so that time runs backwards after it
+    record = 3 * 8
+    data[start + 2 * record:start + 2 * record + 8] = np.array([1.0], dtype="<f8").tobytes()
+    broken = tmp_path / "axis.raw"
+    broken.write_bytes(bytes(data))
+    with pytest.raises(raw.RawError):
+        raw.read(broken, ["v(clk)", "v(bit)"])
+
+
+def test_missing_trace_and_file_fail(bitstream, tmp_path):
+    with pytest.raises(raw.RawError):
+        raw.read(bitstream, ["v(clk)", "v(nothing)"])
+    with pytest.raises(raw.RawError):
+        raw.read(tmp_path / "absent.raw", ["v(clk)"])
+
+
+def test_figure_refuses_nan(capsys):
+    raw.figure("ones", 0.75)
+    assert capsys.readouterr().out == "ones = 0.75\n"
+    with pytest.raises(raw.RawError):
+        raw.figure("ones", float("nan"))
