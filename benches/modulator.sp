@@ -10,8 +10,8 @@ vload vddl 0 {vdd}
 * Reference and input through their source impedances
 vref vref_src 0 0.5
 rref vref_src vref 1k
-vinp inp_src 0 {0.9 + 0.25*input_fraction}
-vinn inn_src 0 {0.9 - 0.25*input_fraction}
+vinp inp_src 0 {0.9 + 0.5*input_fraction}
+vinn inn_src 0 {0.9 - 0.5*input_fraction}
 rinp inp_src inp 100
 rinn inn_src inn 100
 cinp inp 0 1p
@@ -29,12 +29,14 @@ xmod inp inn vref clk enable bit vdd 0 modulator
 * Next stage on bit
 xload bit 0 0 vddl vddl bit_load sky130_fd_sc_hd__inv_1
 
-.tran 0.5n {290.5*period}
-.meas tran isup avg i(vsup) from={32.5*period} to={288.5*period}
-.meas tran power_mw param='-isup*vdd*1e3'
+.tran 2n {290.5*period}
+* Use Gear integration, because the trapezoidal rule can flip a StrongARM decision
+* once its steps grow. A 2 ns step limit keeps the ramps of the integrators exact.
+.option method=gear
+
 .control
 save v(clk) v(enable) v(bit) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)
 run
-write modulator.raw v(clk) v(enable) v(bit) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n)
+write modulator.raw v(clk) v(enable) v(bit) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)
 .endc
 .end

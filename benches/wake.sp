@@ -19,7 +19,7 @@ cinn inn 0 1p
 * Clock free-running, enable stepped after a sleeping start
 vclk clk_src 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_src clk 50
-ven enable_src 0 pwl(0 0 {2*period} 0 {2*period+0.5n} {vdd})
+ven enable_src 0 pwl(0 0 {4*period} 0 {4*period+0.5n} {vdd})
 ren enable_src enable 50
 
 * Device under test
@@ -28,9 +28,11 @@ xmod inp inn vref clk enable bit vdd 0 modulator
 * Next stage on bit
 xload bit 0 0 vddl vddl bit_load sky130_fd_sc_hd__inv_1
 
-.tran 0.5n {102.5*period}
-.meas tran isleep avg i(vsup) from={0.5*period} to={1.9*period}
-.meas tran sleep_ua param='-isleep*1e6'
+.tran 2n {104.5*period}
+* Use Gear integration, because the trapezoidal rule can flip a StrongARM decision
+* once its steps grow. A 2 ns step limit keeps the ramps of the integrators exact.
+.option method=gear
+
 .control
 save v(clk) v(enable) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)
 run

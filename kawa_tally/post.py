@@ -25,13 +25,16 @@ def supply():
 
 
 def modulator(folder, vdd):
-    """Fraction of ones over cycles 32 to 287, and the integrators' swing there."""
+    """Fraction of ones over cycles 32 to 287, with the power and the integrators' swing there."""
     nodes = ["v(xmod.v1p)", "v(xmod.v1n)", "v(xmod.v2p)", "v(xmod.v2n)"]
-    time, traces = raw.read(folder / "modulator.raw", ["v(clk)", "v(enable)", "v(bit)", *nodes])
+    time, traces = raw.read(folder / "modulator.raw", ["v(clk)", "v(enable)", "v(bit)", "i(vsup)", *nodes])
     enable = measure.rising_edges(time, traces["v(enable)"], vdd / 2)[0]
     edges = measure.rising_edges(time, traces["v(clk)"], vdd / 2)
     edges = edges[edges > enable]
     raw.figure("ones", measure.ones_fraction(time, traces["v(bit)"], edges, FIRST_CYCLE, CYCLES, vdd / 2))
+    window = edges[FIRST_CYCLE:FIRST_CYCLE + CYCLES + 1]
+    current = measure.cycle_means(time, -traces["i(vsup)"], window).mean()
+    raw.figure("power_mw", current * vdd * 1e3)
 
     # Swing and common modes over the same window
     inside = (time >= edges[FIRST_CYCLE]) & (time <= edges[FIRST_CYCLE + CYCLES])
@@ -53,6 +56,10 @@ def wake(folder, vdd):
     current = -traces["i(vsup)"]
     seconds = measure.wake_time(time, current, modes, edges, enable)
     raw.figure("wake_us", seconds * 1e6)
+    asleep = edges[edges < enable]
+    if len(asleep) < 2:
+        raise measure.MeasureError("no whole clock period before enable")
+    raw.figure("sleep_ua", float(measure.cycle_means(time, current, asleep).mean() * 1e6))
     raw.figure("final_supply_ua", float(measure.cycle_means(time, current, edges[-11:]).mean() * 1e6))
     for stage, mode in zip(("v1", "v2"), modes):
         raw.figure(f"{stage}_cm_final_v", float(measure.cycle_means(time, mode, edges[-11:]).mean()))

@@ -1,0 +1,173 @@
+* integrator1: first integrator
+.subckt integrator1 inp inn v1p v1n fbp fbn vgp vgn cmo cmg bit bit_b reset vcm ibias idac vdd vss
+
+* input resistors
+XRip1 inp rip1 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared 12.5 kOhm unit, four make Rin
+XRip2 rip1 rip2 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+XRip3 rip2 rip3 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+XRip4 rip3 vgp vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+XRin1 inn rin1 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+XRin2 rin1 rin2 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+XRin3 rin2 rin3 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+XRin4 rin3 vgn vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+
+* integrating capacitors
+XC1p1 vgp fbn sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39 $ 2.25 pF unit, four make C1
+XC1p2 vgp fbn sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39 $ C1 unit
+XC1p3 vgp fbn sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39 $ C1 unit
+XC1p4 vgp fbn sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39 $ C1 unit
+XC1n1 vgn fbp sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39 $ C1 unit
+XC1n2 vgn fbp sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39 $ C1 unit
+XC1n3 vgn fbp sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39 $ C1 unit
+XC1n4 vgn fbp sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39 $ C1 unit
+
+* reset switches across C1
+XMrbn reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMrbp reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMrsnp vgp reset fbn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, carries DAC1 current in reset at 1.62 V
+XMrspp vgp reset_b fbn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, carries DAC1 current in reset at 1.62 V
+XMrsnn vgn reset fbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+XMrspn vgn reset_b fbp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as above
+
+* bias input
+* The input diode sits under a cascode on vcn, so that it has the drain voltage
+* of its copies and the CMFB is not left to absorb their length modulation.
+XMnbk ibias vcn nbx vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ density of the OTA cascodes
+XMnb nbx ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA unit, small gate area for wake
+
+* NMOS copies
+XMtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=96 l=2 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ 120 uA, 0.15 V saturation for the 0.32 V tail
+XMpref prx ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit
+XMprefk pbias vcn prx vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ holds prx at the diode's drain voltage
+XMvcps vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit
+XMvcds vcpd ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit
+XMcmt cmtail ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two units
+
+* PMOS reference
+XMpbk pbias vcp pbx vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ density of the OTA cascodes
+XMpb pbx pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA unit
+
+* PMOS copies
+XMvcns vcn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit
+XMvcdn vcnd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit
+
+* start-up
+* vcn gates the cascode that carries the bias input, and its own current comes
+* from that input, so all-off is stable. The follower lifts vcn while ibias is
+* pulled high, and is held off by 0.3 V in operation.
+XMsu vdd ibias vcn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, starts at 1.62 V
+
+* cascode gate bias
+XMvcn1 vcn vcn vcnx vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode replica
+XMvcn2 vcnx vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets 0.35 V on the sinks
+XMvcp1 vcp vcp vcpx vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode replica
+XMvcp2 vcpx vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ triode, sets 0.25 V on the sources
+
+* input pair
+XM1 foldn vgp tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ weak inversion for gm, 96 um2 for flicker and offset
+XM2 foldp vgn tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ as XM1
+
+* top sources
+XM3 foldp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=10 ad=23.2 as=27.84 pd=162.9 ps=195.5 $ 100 uA, ten units
+XM4 foldn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=10 ad=23.2 as=27.84 pd=162.9 ps=195.5 $ 100 uA, ten units
+
+* cascodes
+XM5 v1p vcp foldp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 40 uA, short for the folding pole
+XM6 v1n vcp foldn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ as XM5
+XM7 v1p vcn sinkp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 40 uA, lvt for the 0.65 V bottom headroom
+XM8 v1n vcn sinkn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ as XM7
+
+* sinks, a quarter fixed and three quarters from the CMFB
+XM9 sinkp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit
+XM10 sinkn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit
+XM11 sinkp cmg vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 30 uA, short to keep the cmo pole high
+XM12 sinkn cmg vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as XM11
+
+* output compensation
+XCcp v1p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, unity gain near 75 MHz
+XCcn v1n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as XCcp
+
+* CMFB sense
+XRsp v1p sense vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 MOhm, keeps 40 dB of OTA gain with R2
+XRsn v1n sense vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ as XRsp
+XCsp v1p sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, cancels the sense pole
+XCsn v1n sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as XCsp
+
+* CMFB amplifier
+XMc1 cmds sense cmtail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ weak inversion for loop gain
+XMc2 cmdv vcm cmtail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ as XMc1, gate only on vcm
+XMc3 cmds cmds vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drain near XMc5's, long for matching
+XMc4 cmdv cmdv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ balances XMc3
+XMc5 cmo cmds vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1:1 copy of the sense side
+
+* CMFB output diode
+XMc6 cmo vcn cmx vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gives XMc7 the sinks' drain voltage
+XMc7 cmx cmo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, a third of XM11
+
+* DAC1 reference
+* Every DAC1 device is degenerated by three Rin units (0.375 V). Resistor noise
+* sets the floor, and the small gates let the reference settle within wake.
+XMd1 idac idac d1s vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ weak inversion, keeps idac below 1.1 V
+XRd1a d1s d1r1 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+XRd1b d1r1 d1r2 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+XRd1c d1r2 vss vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+
+* DAC1 sink
+XMs1 sdn idac_hold s1s vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ copy of XMd1
+XRs1a s1s s1r1 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+XRs1b s1r1 s1r2 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+XRs1c s1r2 vss vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+XMs1k dn vcnd sdn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode
+XMvcnd vcnd vcnd vcndr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight times XMs1k's density, 0.15 V on XMs1
+XRvcnda vcndr vcndr1 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ replica of the degeneration
+XRvcndb vcndr1 vcndr2 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+XRvcndc vcndr2 vss vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+
+* DAC1 PMOS reference
+XMm2 pdac idac m2s vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ copy of XMd1
+XRm2a m2s m2r1 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+XRm2b m2r1 m2r2 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+XRm2c m2r2 vss vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+XMd2 pdac pdac d2s vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=8 ad=18.56 as=23.2 pd=130.3 ps=162.9 $ weak inversion, leaves XMm2 0.2 V at slow
+XRd2a vdd d2r1 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ two units, 0.25 V fits the 0.72 V stack
+XRd2b d2r1 d2s vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+
+* DAC1 source
+XMs2 sdp pdac_hold s2s vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=8 ad=18.56 as=23.2 pd=130.3 ps=162.9 $ copy of XMd2
+XRs2a vdd s2r1 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+XRs2b s2r1 s2s vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+XMs2k dp vcpd sdp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode
+XMvcpd vcpd vcpd vcpdr vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight times XMs2k's density, 0.2 V on XMs2
+XRvcpda vdd vcpdr1 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ replica of the degeneration
+XRvcpdb vcpdr1 vcpdr vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
+
+* DAC1 reference hold
+XMhn1 idac reset idac_hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low charge injection
+XMhp1 idac reset_b idac_hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cancels XMhn1's charge
+XChn idac_hold vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
+XMhn2 pdac reset pdac_hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low charge injection
+XMhp2 pdac reset_b pdac_hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cancels XMhn2's charge
+XChp pdac_hold vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
+
+* DAC1 switches
+XMwnp vgp bit dn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, 0.1 V drop at 1.62 V
+XMwnn vgn bit_b dn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMwnp
+XMwpp vgp bit dp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, 0.05 V drop at 1.62 V
+XMwpn vgn bit_b dp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMwpp
+
+* wire loads
+Cw_vgp vgp vss 30f
+Cw_vgn vgn vss 30f
+Cw_v1p v1p vss 20f
+Cw_v1n v1n vss 20f
+Cw_foldp foldp vss 10f
+Cw_foldn foldn vss 10f
+Cw_cmg cmg vss 10f
+Cw_sense sense vss 10f
+Cw_dn dn vss 5f
+Cw_dp dp vss 5f
+
+* C1 bottom plates, met3 at 12.4 aF/um2 over 4500 um2 (Magic's extraction value, missing from the MIM model)
+Cw_fbp fbp vss 60f
+Cw_fbn fbn vss 60f
+.ends integrator1
