@@ -3,11 +3,11 @@ CONFIG := signoff/kawa_tally.toml
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: sim test pytest signoff
+.PHONY: sim test pytest signoff results
 
 # Whole modulator at half of full scale, one corner
 sim:
-	signoff sim $(CONFIG) modulator --corner $(CORNER)
+	signoff sim $(CONFIG) modulator --corner $(CORNER) --samples 0
 
 # Measurement tests, then the whole sign-off
 test: pytest signoff
@@ -17,3 +17,7 @@ pytest:
 
 signoff:
 	signoff run $(CONFIG)
+
+# README results from the last sign-off run
+results:
+	$(PYTHON) scripts/results.py

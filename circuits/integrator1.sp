@@ -142,12 +142,16 @@ XRvcpda vdd vcpdr1 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ replica of the
 XRvcpdb vcpdr1 vcpdr vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
 
 * DAC1 reference hold
-XMhn1 idac reset idac_hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low charge injection
-XMhp1 idac reset_b idac_hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cancels XMhn1's charge
-XChn idac_hold vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
-XMhn2 pdac reset pdac_hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low charge injection
-XMhp2 pdac reset_b pdac_hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cancels XMhn2's charge
-XChp pdac_hold vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
+* Every hold switch has its body on the reference node (the PMOS in its own n-well,
+* the NMOS in a p-well isolated by deep n-well), so the held gate sees only unbiased
+* junctions. With the bodies on the rails the junctions leak, and in simulation gmin
+* pulls the held gates to vdd/2 whenever reset is low at the operating point.
+XMhn1 idac reset idac_hold idac sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tracks within 40 ns, small charge
+XMhp1 idac reset_b idac_hold idac sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ carries the sink side at slow, where XMhn1 is weak
+XChn idac_hold vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, bottom plate on the sink's rail
+XMhn2 pdac reset pdac_hold pdac sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the source side at slow, where XMhp2 is off
+XMhp2 pdac reset_b pdac_hold pdac sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMhp1, cancels part of XMhn2's charge
+XChp pdac_hold vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, bottom plate on the source's rail
 
 * DAC1 switches
 XMwnp vgp bit dn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, 0.1 V drop at 1.62 V
@@ -166,6 +170,8 @@ Cw_cmg cmg vss 10f
 Cw_sense sense vss 10f
 Cw_dn dn vss 5f
 Cw_dp dp vss 5f
+Cw_idac_hold idac_hold vss 5f
+Cw_pdac_hold pdac_hold vss 5f
 
 * C1 bottom plates, met3 at 12.4 aF/um2 over 4500 um2 (Magic's extraction value, missing from the MIM model)
 Cw_fbp fbp vss 60f

@@ -17,7 +17,8 @@ Both DACs steer current into the integrators' virtual grounds, so each DAC weigh
 
 ## Results
 
-RESULTS
+<!-- results: written by scripts/results.py from the last signoff run; do not edit -->
+<!-- end of results -->
 
 ## Ports
 
