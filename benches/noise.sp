@@ -18,7 +18,7 @@ en nsrc insrc dm 0 -0.5
 rinp psrc inp 500
 rinn nsrc inn 500
 
-* hold the bit high and release reset
+* hold the bit high and release reset, which opens the DAC1 hold
 vbit bitsrc 0 {vdd}
 rbit bitsrc bit 200
 vbitb bitbsrc 0 0
@@ -44,6 +44,9 @@ xint2 v1p v1n v2p v2n v2p v2n vg2p vg2n cm2 cm2 bit bit_b reset2 vcm ib2 ibd2 vd
 * sink the quantizer bias current
 xlq ibq ibq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* excite idac for the hold check
+iprobe 0 ibd1 dc 0 ac 0
+
 * keep the sparse solver, KLU gives wrong .noise results
 .options sparse
 
@@ -57,5 +60,15 @@ noise v(v1p, v1n) vdm dec 50 20 80k
 setplot noise2
 let total = inoise_total * 1e6
 echo "noise_uvrms = $&total"
+
+* check that the held DAC1 gate follows idac only far below the band
+* With reset low the hold switch is open. The corner shows the conductance that the
+* simulation leaves between the held gate and idac, which must be finite.
+echo "hold corner, 1 mHz to 1 kHz"
+alter vdm acmag = 0
+alter iprobe acmag = 1
+ac dec 20 1m 1k
+let follow = mag(v(xint1.idac_hold) / v(ibd1))
+meas ac hold_corner_hz when follow=0.7071 fall=1
 .endc
 .end

@@ -87,8 +87,8 @@ Xout bit 0 0 vdd_l vdd_l bit_out sky130_fd_sc_hd__inv_1
 .meas tran input_down find v(ramp) when v(xq.srq)={vdd/2} fall=1 td={tramp+14*tclk}
 .meas tran hysteresis_mv param='1e3*(input_up-input_down)'
 
-* time the reset release from the 16th clock edge after enable
-.meas tran reset_release trig v(clk_in) val={vdd/2} rise=17 targ v(reset) val={vdd/2} fall=1
+* time the reset release from the 24th clock edge after enable
+.meas tran reset_release trig v(clk_in) val={vdd/2} rise=25 targ v(reset) val={vdd/2} fall=1
 .meas tran reset_release_ns param='1e9*reset_release'
 
 * measure supply current, active and asleep

@@ -34,8 +34,8 @@ xload bit 0 0 vddl vddl bit_load sky130_fd_sc_hd__inv_1
 .option method=gear
 
 .control
-save v(clk) v(enable) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)
+save v(clk) v(enable) v(xmod.reset) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)
 run
-write wake.raw v(clk) v(enable) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)
+write wake.raw v(clk) v(enable) v(xmod.reset) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)
 .endc
 .end

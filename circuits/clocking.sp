@@ -15,8 +15,8 @@ Xcount2 q1_b q2_b enable vss vss vdd vdd q2 q2_b sky130_fd_sc_hd__dfrbp_1
 Xcount3 q2_b q3_b enable vss vss vdd vdd q3 q3_b sky130_fd_sc_hd__dfrbp_1
 
 * set the flags on the 16th and 24th edges
-* The 8s bit falls on the 16th edge and rises again on the 24th. The DAC1 references
-* must settle before reset falls, and they take longer than the bias at slow_hot.
+* The 8s bit falls on the 16th edge and rises again on the 24th. The held DAC1
+* reference needs the extra cycles to settle after the bias does.
 Xflag q3_b vdd enable vss vss vdd vdd flag sky130_fd_sc_hd__dfrtp_1
 Xdone q3 flag enable vss vss vdd vdd done sky130_fd_sc_hd__dfrtp_1
 

@@ -112,6 +112,16 @@ XRd1a d1s d1r1 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
 XRd1b d1r1 d1r2 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
 XRd1c d1r2 vss vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
 
+* DAC1 reference hold
+* The n-well of the switch and its dummy is tied to idac, so the held gate sees only
+* unbiased junctions. A body on a rail leaks, and in simulation its gmin pulls the held
+* gate away from idac whenever reset is low at the operating point.
+* The hold capacitor must stay large against the Cgs of XMs1 and XMm2, because a lighter
+* gate follows their degenerated sources and their own noise is no longer degenerated.
+XMhp1 idac reset_b idac_hold idac sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt, about 10 kOhm on at every corner
+XMhd1 idac_hold reset idac_hold idac sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half-size dummy, takes back XMhp1's charge
+XChn idac_hold vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, bottom plate on the sink's rail
+
 * DAC1 sink
 XMs1 sdn idac_hold s1s vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ copy of XMd1
 XRs1a s1s s1r1 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
@@ -124,7 +134,10 @@ XRvcndb vcndr1 vcndr2 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
 XRvcndc vcndr2 vss vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
 
 * DAC1 PMOS reference
-XMm2 pdac idac m2s vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ copy of XMd1
+* XMm2 copies the held current, so pdac is rebuilt from it after reset falls and the
+* source follows the sink. A hold on pdac itself would freeze it before it settles,
+* because pdac lags idac by a second slow pole.
+XMm2 pdac idac_hold m2s vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ copy of XMd1
 XRm2a m2s m2r1 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
 XRm2b m2r1 m2r2 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
 XRm2c m2r2 vss vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
@@ -133,25 +146,13 @@ XRd2a vdd d2r1 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ two units, 0.25 V 
 XRd2b d2r1 d2s vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
 
 * DAC1 source
-XMs2 sdp pdac_hold s2s vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=8 ad=18.56 as=23.2 pd=130.3 ps=162.9 $ copy of XMd2
+XMs2 sdp pdac s2s vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=8 ad=18.56 as=23.2 pd=130.3 ps=162.9 $ copy of XMd2
 XRs2a vdd s2r1 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
 XRs2b s2r1 s2s vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
 XMs2k dp vcpd sdp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode
 XMvcpd vcpd vcpd vcpdr vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight times XMs2k's density, 0.2 V on XMs2
 XRvcpda vdd vcpdr1 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ replica of the degeneration
 XRvcpdb vcpdr1 vcpdr vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
-
-* DAC1 reference hold
-* Every hold switch has its body on the reference node (the PMOS in its own n-well,
-* the NMOS in a p-well isolated by deep n-well), so the held gate sees only unbiased
-* junctions. With the bodies on the rails the junctions leak, and in simulation gmin
-* pulls the held gates to vdd/2 whenever reset is low at the operating point.
-XMhn1 idac reset idac_hold idac sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tracks within 40 ns, small charge
-XMhp1 idac reset_b idac_hold idac sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ carries the sink side at slow, where XMhn1 is weak
-XChn idac_hold vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, bottom plate on the sink's rail
-XMhn2 pdac reset pdac_hold pdac sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the source side at slow, where XMhp2 is off
-XMhp2 pdac reset_b pdac_hold pdac sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMhp1, cancels part of XMhn2's charge
-XChp pdac_hold vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, bottom plate on the source's rail
 
 * DAC1 switches
 XMwnp vgp bit dn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, 0.1 V drop at 1.62 V
@@ -171,7 +172,6 @@ Cw_sense sense vss 10f
 Cw_dn dn vss 5f
 Cw_dp dp vss 5f
 Cw_idac_hold idac_hold vss 5f
-Cw_pdac_hold pdac_hold vss 5f
 
 * C1 bottom plates, met3 at 12.4 aF/um2 over 4500 um2 (Magic's extraction value, missing from the MIM model)
 Cw_fbp fbp vss 60f

@@ -76,15 +76,28 @@ def cycle_means(time, value, edges):
     return np.array(means)
 
 
+def cycle_peaks(time, value, edges):
+    """Largest value within each clock period between consecutive edges."""
+    peaks = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time > start) & (time < stop)
+        ends = np.interp([start, stop], time, value)
+        peaks.append(max(ends.max(), value[inside].max(initial=-np.inf)))
+    return np.array(peaks)
+
+
 def wake_time(time, supply_current, common_modes, edges, enable_time,
-              current_tolerance=0.02, level=0.9, level_tolerance=0.01, final_cycles=10):
+              current_tolerance=0.02, level=0.9, level_tolerance=0.01, final_cycles=10,
+              held=(), held_threshold=None):
     """Time from enable to the first bit after which the channel stays valid.
 
     Each period between rising clock edges is valid when its mean supply
     current lies within current_tolerance of the final value (the mean of the
-    last final_cycles periods) and the mean of every common mode lies within
-    level_tolerance of level. The bit decided at the edge that opens the first
-    period of the lasting valid run is delivered half a period later.
+    last final_cycles periods), the mean of every common mode lies within
+    level_tolerance of level, and every held trace (an integrator reset) stays
+    below held_threshold for the whole period. The bit decided at the edge that
+    opens the first period of the lasting valid run is delivered half a period
+    later.
     """
     edges = np.asarray(edges)
     edges = edges[edges > enable_time]
@@ -97,6 +110,10 @@ def wake_time(time, supply_current, common_modes, edges, enable_time,
     valid = np.abs(current / final - 1) <= current_tolerance
     for mode in common_modes:
         valid &= np.abs(cycle_means(time, mode, edges) - level) <= level_tolerance
+    for trace in held:
+        if held_threshold is None:
+            raise MeasureError("a held trace needs its threshold")
+        valid &= cycle_peaks(time, trace, edges) < held_threshold
     if not valid[-1]:
         raise MeasureError("the channel is not valid at the end of the run")
     invalid = np.nonzero(~valid)[0]

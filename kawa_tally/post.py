@@ -49,12 +49,14 @@ def modulator(folder, vdd):
 def wake(folder, vdd):
     """Enable to the first valid bit."""
     nodes = ["v(xmod.v1p)", "v(xmod.v1n)", "v(xmod.v2p)", "v(xmod.v2n)"]
-    time, traces = raw.read(folder / "wake.raw", ["v(clk)", "v(enable)", "i(vsup)", *nodes])
+    time, traces = raw.read(folder / "wake.raw", ["v(clk)", "v(enable)", "v(xmod.reset)", "i(vsup)", *nodes])
     enable = measure.rising_edges(time, traces["v(enable)"], vdd / 2)[0]
     edges = measure.rising_edges(time, traces["v(clk)"], vdd / 2)
     modes = [(traces[f"v(xmod.{stage}p)"] + traces[f"v(xmod.{stage}n)"]) / 2 for stage in ("v1", "v2")]
     current = -traces["i(vsup)"]
-    seconds = measure.wake_time(time, current, modes, edges, enable)
+    # A bit decided while the integrators are still in reset is not valid either
+    seconds = measure.wake_time(time, current, modes, edges, enable,
+                                held=[traces["v(xmod.reset)"]], held_threshold=vdd / 2)
     raw.figure("wake_us", seconds * 1e6)
     asleep = edges[edges < enable]
     if len(asleep) < 2:

@@ -166,6 +166,29 @@ def test_wake_common_mode_offset_fails_either_sign():
             measure.wake_time(time, current, [modes[0] + shift, modes[1]], edges, enable)
 
 
+def test_wake_waits_for_reset_release():
+    time, current, modes, edges, enable = wake_case(10, 20, 30)
+    # reset falls 3 ns after the edge that releases it, so that period is still lost
+    reset = np.where(time < (24 + 2 + 0.5) * PERIOD + 3e-9, 1.8, 0.0)
+    late = np.where(time < (40 + 2 + 0.5) * PERIOD + 3e-9, 1.8, 0.0)
+    assert measure.wake_time(time, current, modes, edges, enable, held=[reset], held_threshold=0.9) == pytest.approx(expected(30), rel=1e-6)
+    assert measure.wake_time(time, current, modes, edges, enable, held=[late], held_threshold=0.9) == pytest.approx(expected(41), rel=1e-6)
+    assert measure.wake_time(time, current, modes, edges, enable, held=[late, reset], held_threshold=0.9) == pytest.approx(expected(41), rel=1e-6)
+    assert measure.wake_time(time, current, modes, edges, enable, held=[reset, late], held_threshold=0.9) == pytest.approx(expected(41), rel=1e-6)
+
+
+def test_wake_counts_a_reset_glitch_inside_a_period():
+    time, current, modes, edges, enable = wake_case(10, 20, 30)
+    glitch = np.where((time > 50.6 * PERIOD) & (time < 50.7 * PERIOD), 1.8, 0.0)
+    assert measure.wake_time(time, current, modes, edges, enable, held=[glitch], held_threshold=0.9) == pytest.approx(expected(49), rel=1e-6)
+
+
+def test_wake_held_trace_needs_threshold():
+    time, current, modes, edges, enable = wake_case(10, 20, 30)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_time(time, current, modes, edges, enable, held=[modes[0]])
+
+
 def test_peak_deviation_worst_in_both_orders():
     one, two = np.array([0.9, 1.05, 0.85]), np.array([0.9, 0.7, 0.95])
     assert measure.peak_deviation([one, two], 0.9) == pytest.approx(0.2)

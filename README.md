@@ -12,7 +12,7 @@ Both DACs steer current into the integrators' virtual grounds, so each DAC weigh
           DAC1 +/-10 uA                   DAC2 +/-0.53 uA                                                     |
                      +------------------------------+------------------- bit, bit_b (NRZ, half a period later) --+
  vref 0.5 V --> bias: OTA + res_high_po V-to-I --> Iref = vref/Rbias, VCM = 0.9 V, mirrored currents, power-down
- clk, enable --> clocking: gated clock, integrator reset for 16 cycles after enable
+ clk, enable --> clocking: gated clock, integrator reset for 24 cycles after enable
 ```
 
 ## Results
