@@ -32,7 +32,7 @@ def main():
     block = "\n".join([
         START,
         f"Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` of {stamp:%Y-%m-%d %H:%M} UTC, "
-        f"which ended in {verdict}. "
+        f"which ended in SIGNOFF {verdict}. "
         "Schematic figures are simulated with junction areas and estimated wire loads. "
         "The noise figure is an estimate from .noise. Rows whose parts are not built yet stand in signoff/pending.",
         "",

@@ -18,6 +18,38 @@ Both DACs steer current into the integrators' virtual grounds, so each DAC weigh
 ## Results
 
 <!-- results: written by scripts/results.py from the last signoff run; do not edit -->
+Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` of 2026-12-20 19:32 UTC, which ended in SIGNOFF OPEN. Schematic figures are simulated with junction areas and estimated wire loads. The noise figure is an estimate from .noise. Rows whose parts are not built yet stand in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Model with slow-corner block parameters: SNDR of the bitstream, -6 dBFS 10 kHz sine, 80 kHz band | at least 70 |  | dB |  |  |  | not measured |
+| Model with slow-corner block parameters: SNDR, stretch | at least 76 |  | dB |  |  |  | not measured (stretch) |
+| Transistors: fraction of ones at half of full scale, 256 cycles after 32 | at least 0.73, at most 0.77 | 0.75 |  | typical input_fraction=0.5 | 0.75 | 0.75 | met on the schematic |
+| Transistors: fraction of ones at half of full scale, 256 cycles after 32 | at least 0.73, at most 0.77 | 0.75781 |  | slow input_fraction=0.5 | 0.75 | 0.75781 | met on the schematic |
+| Transistors with mismatch: fraction of ones at half of full scale, 256 cycles after 32 | at least 0.73, at most 0.77 | 0.74609 |  | typical input_fraction=0.5 sample 2 | 0.74609 | 0.75391 | met on the schematic |
+| Transistors: enable to first valid bit (supply current within 2%, integrator common modes within 10 mV of 0.9 V) | at most 2 | 1.2207 | us | typical | 1.2207 | 1.2207 | met on the schematic |
+| Transistors: active power | at most 2.2 | 0.854 | mW | typical input_fraction=0.5 | 0.854 | 0.854 | met on the schematic |
+| First integrator, extracted once drawn: phase margin of the differential loop | at least 55 | 78.775 | deg | fast | 78.775 | 81.652 | met on the schematic |
+| First integrator, extracted once drawn: phase margin of the CMFB loop | at least 55 | 74.435 | deg | fast | 74.435 | 78.725 | met on the schematic |
+| Second integrator: phase margin of the differential loop | at least 55 | 62.204 | deg | slow | 62.204 | 68.514 | met on the schematic |
+| Second integrator: phase margin of the CMFB loop | at least 55 | 71.032 | deg | fast | 71.032 | 75.736 | met on the schematic |
+| Bias generator: phase margin of the V-to-I loop | at least 55 | 61.299 | deg | slow | 61.299 | 66.161 | met on the schematic |
+| Bias generator: start-up from a supply ramp, to reference current within 2% of final | at most 2 | 0.8488 | us | slow_hot | 0.55256 | 0.8488 | met on the schematic |
+| Schematic quantizer with wire loads, 10 mV overdrive: rising clock edge to valid decision at the retiming latch | at most 5 | 0.80785 | ns | slow | 0.80785 | 0.80785 | met on the schematic |
+| Estimate from .noise: first integrator with DAC1, input-referred, 20 Hz to 80 kHz | at most 60 | 43.666 | uVrms | fast | 41.868 | 43.666 | met on the schematic |
+| Transistors with mismatch: untrimmed input offset, sigma | at most 3 | 0.78249 | mV | typical, sigma of 12 samples | 0.78249 | 0.78249 | met on the schematic (stretch) |
+| Transistors: fraction of ones at -0.5 of full scale | no limit | 0.25 |  | typical input_fraction=-0.5 | 0.25 | 0.25 | measured on the schematic (stretch) |
+| Transistors: fraction of ones at zero input | no limit | 0.5 |  | typical input_fraction=0 | 0.5 | 0.5 | measured on the schematic (stretch) |
+| Model with typical block parameters: fraction of ones at -0.5 of full scale | no limit |  |  |  |  |  | not measured (stretch) |
+| Model with typical block parameters: fraction of ones at zero input | no limit |  |  |  |  |  | not measured (stretch) |
+| Model with typical block parameters: fraction of ones at +0.5 of full scale | no limit |  |  |  |  |  | not measured (stretch) |
+| Decimator RTL: self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
+| Decimator RTL: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Decimator routed: worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Decimator routed: worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Decimator routed: worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Decimator routed: worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Decimator routed: detailed-routing violations | at most 0 |  |  |  |  |  | not measured |
 <!-- end of results -->
 
 ## Ports

@@ -127,17 +127,17 @@ The `wake` bench raises enable after four sleeping cycles and runs 100 cycles. A
 
 ## CPU time
 
-CPU time of one run at typical, from the run folders of a whole `signoff run` on 6 cores (schematic):
+CPU time of the runs at typical, from the run folders of the whole `signoff run` that `.ci/run` made on 8 cores (schematic):
 
-| Bench | One run | Runs in a whole sign-off |
-|---|---|---|
-| modulator | 180 s (up to 236 s with mismatch) | 12 |
-| wake | 69 s | 4 |
-| offset | 6 s | 12 |
-| quantizer | under 40 s | 1 |
-| noise, integrator1_loops, integrator2_loops, bias_loop, bias_startup | 1 to 2 s | 4 each |
+| Bench | One run | Runs in a whole sign-off | All runs |
+|---|---|---|---|
+| modulator | 150 to 172 s | 12 | 1847 s |
+| wake | 62 to 74 s | 4 | 264 s |
+| offset | 5 to 6 s | 12 | 62 s |
+| quantizer | 44 s | 1 | 44 s |
+| noise, integrator1_loops, integrator2_loops, bias_loop, bias_startup | 1 to 4 s | 4 each | 30 s |
 
-The whole sign-off took 46 CPU-minutes, 9 minutes 45 seconds on 6 cores.
+That is about 37 CPU-minutes in all. The spec check took 6 minutes of wall time on 8 cores.
 
 ## Departures from the starting values
 
