@@ -21,7 +21,10 @@ def run_folder():
 
 
 def supply():
-    return float(os.environ["SIGNOFF_VDD"])
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise raw.RawError("SIGNOFF_VDD is not set")
+    return float(value)
 
 
 def modulator(folder, vdd):
@@ -74,9 +77,10 @@ def main(argv):
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m kawa_tally.post {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
-    print(f"measuring {argv[0]} in {run_folder()}", flush=True)
     try:
-        BENCHES[argv[0]](run_folder(), supply())
+        folder = run_folder()
+        print(f"measuring {argv[0]} in {folder}", flush=True)
+        BENCHES[argv[0]](folder, supply())
     except (raw.RawError, measure.MeasureError) as error:
         print(f"error: {error}", flush=True)
         return 1

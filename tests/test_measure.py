@@ -237,3 +237,13 @@ def test_figure_refuses_nan(capsys):
     assert capsys.readouterr().out == "ones = 0.75\n"
     with pytest.raises(raw.RawError):
         raw.figure("ones", float("nan"))
+
+
+def test_bench_script_fails_without_its_run(monkeypatch, tmp_path, capsys):
+    from kawa_tally import post
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["modulator"]) == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["modulator"]) == 1
+    assert "no such raw file" in capsys.readouterr().out
