@@ -11,6 +11,7 @@ from . import measure, raw
 FIRST_CYCLE = 32
 CYCLES = 256
 COMMON_MODE = 0.9
+FINAL_CYCLES = 10
 
 
 def run_folder():
@@ -58,16 +59,17 @@ def wake(folder, vdd):
     modes = [(traces[f"v(xmod.{stage}p)"] + traces[f"v(xmod.{stage}n)"]) / 2 for stage in ("v1", "v2")]
     current = -traces["i(vsup)"]
     # A bit decided while the integrators are still in reset is not valid either
-    seconds = measure.wake_time(time, current, modes, edges, enable,
+    seconds = measure.wake_time(time, current, modes, edges, enable, final_cycles=FINAL_CYCLES,
                                 held=[traces["v(xmod.reset)"]], held_threshold=vdd / 2)
     raw.figure("wake_us", seconds * 1e6)
     asleep = edges[edges < enable]
     if len(asleep) < 2:
         raise measure.MeasureError("no whole clock period before enable")
     raw.figure("sleep_ua", float(measure.cycle_means(time, current, asleep).mean() * 1e6))
-    raw.figure("final_supply_ua", float(measure.cycle_means(time, current, edges[-11:]).mean() * 1e6))
+    last = edges[-FINAL_CYCLES - 1:]
+    raw.figure("final_supply_ua", float(measure.cycle_means(time, current, last).mean() * 1e6))
     for stage, mode in zip(("v1", "v2"), modes):
-        raw.figure(f"{stage}_cm_final_v", float(measure.cycle_means(time, mode, edges[-11:]).mean()))
+        raw.figure(f"{stage}_cm_final_v", float(measure.cycle_means(time, mode, last).mean()))
 
 
 BENCHES = {"modulator": modulator, "wake": wake}
