@@ -18,7 +18,7 @@ Both DACs steer current into the integrators' virtual grounds, so each DAC weigh
 ## Results
 
 <!-- results: written by scripts/results.py from the last signoff run; do not edit -->
-Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` of 2026-12-20 19:48 UTC, which ended in SIGNOFF OPEN. Schematic figures are simulated with junction areas and estimated wire loads. The noise figure is an estimate from .noise. Rows whose parts are not built yet stand in signoff/pending.
+Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` of 2026-12-20 20:10 UTC, which ended in SIGNOFF OPEN. Schematic figures are simulated with junction areas and estimated wire loads. The noise figure is an estimate from .noise. Rows whose parts are not built yet stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
