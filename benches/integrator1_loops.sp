@@ -24,7 +24,7 @@ vrst rstsrc 0 0
 rrst rstsrc reset 200
 
 * probe both break points of the integrator
-xint1 inp inn v1p v1n fbp fbn vgp vgn cmo cmg bit bit_b reset vcm ib1 ibd1 vdd 0 integrator1
+xint1 inp inn v1p v1n fbp fbn vgp vgn cmo cmg bit bit_b reset enable vcm ib1 ibd1 vdd 0 integrator1
 vpdp fbp v1p dc 0 ac 0
 vpdn fbn v1n dc 0 ac 0
 ipdp 0 v1p dc 0 ac 0
@@ -44,7 +44,7 @@ lservn vgn fbp 2.8e11
 * held. Above 1 MHz its C2 is a short either way, so v1 sees the same load.
 vrst2 rst2src 0 {vdd}
 rrst2 rst2src reset2 200
-xint2 v1p v1n v2p v2n v2p v2n vg2p vg2n cm2 cm2 bit bit_b reset2 vcm ib2 ibd2 vdd 0 integrator2
+xint2 v1p v1n v2p v2n v2p v2n vg2p vg2n cm2 cm2 bit bit_b reset2 enable vcm ib2 ibd2 vdd 0 integrator2
 
 * sink the quantizer bias current
 xlq ibq ibq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -24,7 +24,7 @@ vrst rstsrc 0 0
 rrst rstsrc reset 200
 
 * probe both break points of the integrator
-xint2 v1p v1n v2p v2n fbp fbn vgp vgn cmo cmg bit bit_b reset vcm ib2 ibd2 vdd 0 integrator2
+xint2 v1p v1n v2p v2n fbp fbn vgp vgn cmo cmg bit bit_b reset enable vcm ib2 ibd2 vdd 0 integrator2
 vpdp fbp v2p dc 0 ac 0
 vpdn fbn v2n dc 0 ac 0
 ipdp 0 v2p dc 0 ac 0
@@ -42,7 +42,7 @@ lservn vgn fbp 3e12
 * load with the quantizer, clock held low
 vclk clksrc 0 0
 rclk clksrc clk 200
-xquantizer v2p v2n clk qbit qbit_b ibq vdd 0 quantizer
+xquantizer v2p v2n clk qbit qbit_b ibq enable vdd 0 quantizer
 
 * sink the first integrator's bias currents
 xl1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

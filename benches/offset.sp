@@ -26,12 +26,12 @@ vrst rstsrc 0 pwl(0 {vdd} 100n {vdd} 100.5n 0)
 rrst rstsrc reset 200
 
 * close the integrator's loops
-xint1 inp inn v1p v1n v1p v1n vgp vgn cm1 cm1 bit bit_b reset vcm ib1 ibd1 vdd 0 integrator1
+xint1 inp inn v1p v1n v1p v1n vgp vgn cm1 cm1 bit bit_b reset enable vcm ib1 ibd1 vdd 0 integrator1
 
 * load with integrator2, held in reset so that it stays at its operating point
 vrst2 rst2src 0 {vdd}
 rrst2 rst2src reset2 200
-xint2 v1p v1n v2p v2n v2p v2n vg2p vg2n cm2 cm2 bit bit_b reset2 vcm ib2 ibd2 vdd 0 integrator2
+xint2 v1p v1n v2p v2n v2p v2n vg2p vg2n cm2 cm2 bit bit_b reset2 enable vcm ib2 ibd2 vdd 0 integrator2
 
 * sink the quantizer bias current
 xlq ibq ibq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -43,7 +43,7 @@ Rn source_n v2n 2k
 Cp v2p 0 100f
 Cn v2n 0 100f
 
-Xq v2p v2n clk bit bit_b ibq vdd_q 0 quantizer
+Xq v2p v2n clk bit bit_b ibq enable vdd_q 0 quantizer
 
 * load bit with both DACs' switch gates and the output inverter
 Vvg vg 0 0.9

@@ -1,5 +1,5 @@
 * quantizer: preamp, StrongARM, retiming
-.subckt quantizer v2p v2n clk bit bit_b ibias vdd vss
+.subckt quantizer v2p v2n clk bit bit_b ibias enable vdd vss
 
 * bias the preamp
 XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA diode, low vdsat for the tail
@@ -109,5 +109,18 @@ XM45 bit_b split vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 XM46 bit_b split vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 switch gates, inverter and wiring
 Cw_bit bit vss 20f $ route to both integrators
 Cw_bit_b bit_b vss 20f $ route to both integrators
+
+* sleep state
+* With ibias off, the preamp's tail and the StrongARM's tail would follow the input
+* pairs up to within a threshold with no current to set them. Both are tied high, which
+* turns the pairs off, and ibias is tied low. The SR latch and the master latch are
+* forced to a zero, so that bit is low in sleep and no latch rests at its balance point.
+XMenn enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMenp enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMtie_ibias ibias enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtie_pa_tail pa_tail enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtie_sa_tail sa_tail enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtie_srq srq enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overcomes the NAND's pull-up
+XMtie_m1 m1 enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ overcomes the keeper through its gate
 
 .ends quantizer
