@@ -1,57 +1,59 @@
 bias_startup: bias generator start-up and wake
 
-* reference
+* reference, one source impedance for each instance
 vrs vrsrc 0 0.5
 rvref vrsrc vref 1k
+rvrefw vrsrc vrefw 1k
 
 * supply ramp with enable tied to the supply
 vsup vdd 0 pwl(0 0 0.1u {vdd})
 ren vdd enable 1k
-xbias vref enable vcm ib1 ibd1 ib2 ibd2 ibq bg bg vdd 0 bias
+xbias vref enable vcm ib1 ibd1 ib2 ibd2 ibq bg bg bgood vdd 0 bias
 
 * loads of the ramp instance
 xl1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vibd1 ibd1 ld1 0
-xl2a ld1 ld1 l21 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xl2b l21 ld1 l22 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xl2c l22 ld1 l23 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xl2d l23 ld1 0 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xl3 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xl4a ibd2 ibd2 l41 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xl4b l41 ibd2 l42 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xl4c l42 ibd2 l43 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xl4d l43 ibd2 0 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xl5 ibq ibq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xg1 0 vcm 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xg2 0 vcm 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl2 ld1 ld1 l2s 0 sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xr2a l2s l2r1 0 sky130_fd_pr__res_high_po w=1.41 l=53.07
+xr2b l2r1 l2r2 0 sky130_fd_pr__res_high_po w=1.41 l=53.07
+xr2c l2r2 0 0 sky130_fd_pr__res_high_po w=1.41 l=53.07
+xl3 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xl4 ibd2 ibd2 0 0 sky130_fd_pr__nfet_01v8 w=19 l=4 nf=19 ad=2.9 as=2.9 pd=25.8 ps=25.8
+xl5 ibq ibq 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xg1 0 vcm 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xg2 0 vcm 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xg3 0 vcm 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xg4 0 vcm 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlg bgood 0 0 vdd vdd bgood_load sky130_fd_sc_hd__inv_1
+cwg bgood 0 10f
 
 * second instance, asleep until enable rises at 2 us
 vsupw vddw 0 pwl(0 0 0.1u {vdd})
 venw ensrcw 0 pwl(0 0 2u 0 2.001u {vdd})
 renw ensrcw enablew 1k
-xwake vref enablew vcmw iw1 ibd1w iw2 iwd2 iwq bgw bgw vddw 0 bias
+xwake vrefw enablew vcmw iw1 ibd1w iw2 iwd2 iwq bgw bgw bgoodw vddw 0 bias
 
 * loads of the wake instance
-xw1 iw1 iw1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-vibd1w ibd1w ldw 0
-xw2a ldw ldw w21 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xw2b w21 ldw w22 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xw2c w22 ldw w23 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xw2d w23 ldw 0 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xw3 iw2 iw2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xw4a iwd2 iwd2 w41 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xw4b w41 iwd2 w42 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xw4c w42 iwd2 w43 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xw4d w43 iwd2 0 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xw5 iwq iwq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xh1 0 vcmw 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xh2 0 vcmw 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xh3 0 vcmw 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xh4 0 vcmw 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl1w iw1 iw1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+vibd1w ibd1w ld1w 0
+xl2w ld1w ld1w l2sw 0 sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xr2aw l2sw l2r1w 0 sky130_fd_pr__res_high_po w=1.41 l=53.07
+xr2bw l2r1w l2r2w 0 sky130_fd_pr__res_high_po w=1.41 l=53.07
+xr2cw l2r2w 0 0 sky130_fd_pr__res_high_po w=1.41 l=53.07
+xl3w iw2 iw2 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xl4w iwd2 iwd2 0 0 sky130_fd_pr__nfet_01v8 w=19 l=4 nf=19 ad=2.9 as=2.9 pd=25.8 ps=25.8
+xl5w iwq iwq 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xg1w 0 vcmw 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xg2w 0 vcmw 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xg3w 0 vcmw 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xg4w 0 vcmw 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The load inverter has a supply of its own, so that its leakage stays out of the
+* sleep current.
+xlgw bgoodw 0 0 vddlw vddlw bgood_loadw sky130_fd_sc_hd__inv_1
+vsuplw vddlw 0 pwl(0 0 0.1u {vdd})
+cwgw bgoodw 0 10f
 
-* Use Gear integration, because the trapezoidal rule rings on the current into the large DAC diode stacks.
+* integrate with Gear, as the modulator and wake benches do
 .option method=gear
 
 .control
