@@ -57,7 +57,7 @@ cwgw bgoodw 0 10f
 .option method=gear
 
 .control
-save i(vibd1) i(vibd1w) i(vsupw) vcm vcmw
+save i(vibd1) i(vibd1w) i(vsupw) vcm vcmw bgood bgoodw vdd
 
 * run both instances from all nodes at 0 V
 echo "bias_startup: transient from 0 V"
@@ -88,5 +88,38 @@ if tvw > tiw
 end
 let enable_us = (tw - 2e-6) * 1e6
 echo "enable_us = $&enable_us"
+
+* time bgood from the supply ramp and from enable
+let half = vecmax(v(vdd)) / 2
+meas tran tgood when v(bgood)=half rise=1
+meas tran tgoodw when v(bgoodw)=half rise=1
+let bgood_ramp_us = tgood * 1e6
+let bgood_enable_us = (tgoodw - 2e-6) * 1e6
+echo "bgood_ramp_us = $&bgood_ramp_us"
+echo "bgood_enable_us = $&bgood_enable_us"
+
+* read ibd1 as a fraction of its final value where bgood rises
+meas tran igood find i(vibd1) at=tgood
+meas tran igoodw find i(vibd1w) at=tgoodw
+let bgood_ramp_ibd1_pct = igood / ifinal * 100
+let bgood_enable_ibd1_pct = igoodw / ifinalw * 100
+echo "bgood_ramp_ibd1_pct = $&bgood_ramp_ibd1_pct"
+echo "bgood_enable_ibd1_pct = $&bgood_enable_ibd1_pct"
+
+* count the edges of bgood, one rise and no fall in each instance
+let high = v(bgood) gt half
+let highw = v(bgoodw) gt half
+let steps = length(high) - 1
+let flips = abs(high[1,steps] - high[0,steps - 1])
+let edges = mean(flips) * steps
+let flipsw = abs(highw[1,steps] - highw[0,steps - 1])
+let edgesw = mean(flipsw) * steps
+echo "bgood_ramp_edges = $&edges"
+echo "bgood_enable_edges = $&edgesw"
+
+* read the highest bgood level in sleep
+meas tran sleepmax max v(bgoodw) from=0.1u to=1.99u
+let bgood_sleep_v = sleepmax
+echo "bgood_sleep_v = $&bgood_sleep_v"
 .endc
 .end
