@@ -7,8 +7,10 @@ save inp inn vgp vgn vref lservp#branch lservn#branch
 * find the input that balances each DAC1 side
 * At balance the inductor across C1 carries no current, so the input resistor
 * carries exactly the DAC1 current, and its voltage over vref is the full scale.
+* The sweep spans 3% either side of a full scale of 1 V, and a balance outside it
+* fails the measurement. Each point can need source stepping at the slow corners.
 echo "dac1: sweep at the corner temperature"
-dc vdm 0.9 1.1 0.002
+dc vdm 0.97 1.03 0.01
 let sink = (v(inp) - v(vgp)) / v(vref)
 let source = (v(vgn) - v(inn)) / v(vref)
 meas dc balance_sink when lservp#branch=0
@@ -34,7 +36,7 @@ end
 let stepped = start + step
 option temp = $&stepped
 echo "dac1: sweep at $&stepped C"
-dc vdm 0.9 1.1 0.002
+dc vdm 0.97 1.03 0.01
 let sink = (v(inp) - v(vgp)) / v(vref)
 let source = (v(vgn) - v(inn)) / v(vref)
 meas dc balance_sink_step when lservp#branch=0

@@ -8,7 +8,7 @@ ven ensrc 0 {vdd}
 ren ensrc enable 1k
 
 * close the bias loop
-xbias vref enable vcm ib1 ibd1 ib2 ibd2 ibq bgate bgate vdd 0 bias
+xbias vref enable vcm ib1 ibd1 ib2 ibd2 ibq bgate bgate bgood vdd 0 bias
 
 * drive v1 at the common mode through the first integrator's output impedance
 vin v1src 0 0.9

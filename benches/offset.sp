@@ -8,7 +8,7 @@ ven ensrc 0 {vdd}
 ren ensrc enable 1k
 
 * close the bias loop
-xbias vref enable vcm ib1 ibd1 ib2 ibd2 ibq bgate bgate vdd 0 bias
+xbias vref enable vcm ib1 ibd1 ib2 ibd2 ibq bgate bgate bgood vdd 0 bias
 
 * drive zero differential input at the common mode
 vin insrc 0 0.9

@@ -111,14 +111,14 @@ XMc7 cmx cmo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 * vref times the ratio of Rbias to Rin, with no held gate to drift or to freeze noise.
 * Each diode sits under a copy of its output's cascode, because the 0.45 V between a
 * bare diode's drain and the output's costs 0.6% of full scale through DIBL.
-XMd1 d1d idac d1s vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ weak inversion, keeps idac below 1.1 V
+XMd1 d1d idac d1s vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ deep weak inversion, holds idac near vcm so that the bias copy that feeds it keeps the pass device's drain voltage
 XMd1k idac vcnd d1d vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XMs1k, gives XMd1 the sink's drain voltage
 XRd1a d1s d1r1 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
 XRd1b d1r1 d1r2 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
 XRd1c d1r2 vss vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
 
 * DAC1 sink
-XMs1 sdn idac s1s vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ copy of XMd1
+XMs1 sdn idac s1s vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ copy of XMd1
 XRs1a s1s s1r1 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
 XRs1b s1r1 s1r2 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
 XRs1c s1r2 vss vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
@@ -129,7 +129,7 @@ XRvcndb vcndr1 vcndr2 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
 XRvcndc vcndr2 vss vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
 
 * DAC1 PMOS reference
-XMm2 m2d idac m2s vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ copy of XMd1
+XMm2 m2d idac m2s vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ copy of XMd1
 XMm2k pdac vcnd m2d vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XMs1k
 XRm2a m2s m2r1 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit
 XRm2b m2r1 m2r2 vss sky130_fd_pr__res_high_po w=1.41 l=53.07 $ shared unit

@@ -3,11 +3,13 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working concrete cases through it by hand and with
-ideal-loop arithmetic. A second reading of the plan added case 14. The table
-holds every fault that was shown with a failing case, the fix taken, and the
-bench or run that covers it now. Where the part that a case concerns does not
-exist yet, the case stands in ``signoff/pending`` and the cover named here
-comes with that part.
+ideal-loop arithmetic. A second reading of the plan added case 14. Cases 15 to
+21 come from a review of the first landed modulator, which read its netlists
+and the raw files of a whole sign-off run edge by edge. The table holds every
+fault that was shown with a failing case, the fix taken, and the bench or run
+that covers it now. Where the part that a case concerns does not exist yet,
+the case stands in ``signoff/pending`` and the cover named here comes with
+that part.
 
 .. list-table::
    :header-rows: 1
@@ -123,3 +125,73 @@ comes with that part.
        flag asynchronously, with the release synchronised to the clock.
      - a decimator bench case that stops the clock before enable falls and
        restarts it after enable rises (pending with the decimator)
+   * - 15
+     - Under Gear integration with a 2 ns step limit the StrongARM resolved
+       against 570 mV at its own inputs (v2 at -225 mV, typical, -0.5 of full
+       scale, rising edge 110 after enable), because the gated clock's edge
+       fell inside one 0.24 ns step. Up to 12 such decisions per run, and the
+       v2 swing of 0.39 V per side that followed, were numerical.
+     - serious, every transient figure
+     - The step control of every bench with the quantizer in it was chosen
+       against a 0.1 ns run, decision by decision (design notes, whole
+       modulator).
+     - ``modulator`` prints wrong_decisions, held at 0 by a row of the
+       project's own configuration wherever the bench runs; known-answer
+       tests of the count
+   * - 16
+     - At a power-up with enable already high the sequencing flip-flops were
+       cleared only by enable low, so reset could stay low for good and leave
+       the DAC1 reference unset, or fall after a random count before the bias
+       had settled.
+     - serious, the main function after some power-ups
+     - The bias cell gives a bias-good flag that is low from the start of any
+       supply ramp. The sequencing is cleared while enable or bias-good is
+       low and releases reset a fixed count of clock edges after bias-good.
+     - ``sequencing`` power-up cases with the flip-flops forced either way;
+       ``modulator`` supply-ramp cases with the last flip-flop forced high and
+       low, which must convert
+   * - 17
+     - The held DAC1 gate set the DAC1 weight by timing and die temperature
+       (-2.03% at slow, +0.80% at typical when reset fell, about 0.2%/K while
+       held) and froze one sample of the bias noise at each wake.
+     - serious, DAC1 weight no longer a resistor ratio
+     - The hold was removed. DAC1 follows a quiet reference continuously, and
+       its diodes sit under copies of the output cascodes, so the full scale
+       is vref times the ratio of Rbias to Rin.
+     - ``dac1`` (full-scale error and its change for a 10 K step, rows of the
+       project's own configuration at every corner) and ``noise`` with the
+       reference as it is during conversion
+   * - 18
+     - The VCM sigma was 8.4 mV over 40 seeds, plus 1 to 3 mV of systematic
+       error, against the wake row's 10 mV window. Three of six seeded wake
+       samples never became valid.
+     - serious, wake under mismatch
+     - The bias OTA, its mirrors and the VCM ratio were sized for a sigma of
+       3 mV or less with the loop kept at 55 degrees or more.
+     - ``wake`` with 6 samples (locked row wake_mismatch); the 30-sample run
+       of ``bias_loop`` in the design notes
+   * - 19
+     - The reset interval was counted from the first clock edge after enable,
+       so a clock that restarted 0.78 us after enable broke the 2 us wake
+       limit, while the bias itself had settled within 0.85 us.
+     - serious, wake in that sequence
+     - The count starts at bias-good. The README states how soon the clock
+       must run after enable.
+     - ``wake`` with a late clock start, held by a row of the project's own
+       configuration
+   * - 20
+     - Power-down left the OTAs' inner nodes floating, so the sleeping
+       operating point converged only through gmin stepping or the transient
+       fallback and wake started from an arbitrary state.
+     - lesser
+     - Every node that would float in sleep is tied to the rail that keeps
+       its devices off, and the quantizer's latches are forced to a zero.
+     - an operating point of the sleeping modulator solved at two gmin values
+       (design notes); ``wake`` prints the sleep current at every corner
+   * - 21
+     - The sequencing counter's flags were clocked by ripple outputs, so under
+       mismatch reset fell on the 20th gated edge instead of the 24th.
+     - serious, reset released early
+     - The sequencing is one synchronous register on the gated clock.
+     - ``sequencing`` at every corner and with 6 mismatch samples, rows of the
+       project's own configuration
