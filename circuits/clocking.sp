@@ -1,24 +1,28 @@
-* clocking: clock gate and reset counter
-.subckt clocking clk_in enable clk reset vdd vss
+* clocking: clock gate and reset sequencer
+.subckt clocking clk_in enable bgood clk reset vdd vss
 
 * gate clk_in with enable
 * The x4 gate drives the quantizer directly, because a separate clock buffer would add a stage to the decision delay.
 Xgate clk_in enable vss vss vdd vdd clk sky130_fd_sc_hd__dlclkp_4
 
-* count 24 gated clock edges
-* The counter runs on the gated clock, so it sees exactly the clk_in edges after enable and stays idle in sleep.
-* Stage 0 is held at zero once the last flag is set, which stops the ripple.
-Xhold done q0 vss vss vdd vdd d0 sky130_fd_sc_hd__nor2_1
-Xcount0 clk d0 enable vss vss vdd vdd q0 q0_b sky130_fd_sc_hd__dfrbp_1
-Xcount1 q0_b q1_b enable vss vss vdd vdd q1 q1_b sky130_fd_sc_hd__dfrbp_1
-Xcount2 q1_b q2_b enable vss vss vdd vdd q2 q2_b sky130_fd_sc_hd__dfrbp_1
-Xcount3 q2_b q3_b enable vss vss vdd vdd q3 q3_b sky130_fd_sc_hd__dfrbp_1
+* clear the sequencer unless enable and bgood are both high
+* The clear is asynchronous and holds through any supply ramp, because bgood is low from the start of the ramp.
+Xclear enable bgood vss vss vdd vdd clear_b sky130_fd_sc_hd__and2_1
+Xtie vss vss vdd vdd one tie_low sky130_fd_sc_hd__conb_1
 
-* set the flags on the 16th and 24th edges
-* The 8s bit falls on the 16th edge and rises again on the 24th. The held DAC1
-* reference needs the extra cycles to settle after the bias does.
-Xflag q3_b vdd enable vss vss vdd vdd flag sky130_fd_sc_hd__dfrtp_1
-Xdone q3 flag enable vss vss vdd vdd done sky130_fd_sc_hd__dfrtp_1
+* synchronise the release of the clear
+* The first two stages resolve a release that lands near a clock edge.
+Xsync1 clk one clear_b vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
+Xsync2 clk q1 clear_b vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
+
+* count the remaining gated edges
+* Every stage runs on the gated clock itself. Reset falls on the 7th gated edge after the release, or on the 8th
+* when the release misses the recovery time of the first stage.
+Xcount3 clk q2 clear_b vss vss vdd vdd q3 sky130_fd_sc_hd__dfrtp_1
+Xcount4 clk q3 clear_b vss vss vdd vdd q4 sky130_fd_sc_hd__dfrtp_1
+Xcount5 clk q4 clear_b vss vss vdd vdd q5 sky130_fd_sc_hd__dfrtp_1
+Xcount6 clk q5 clear_b vss vss vdd vdd q6 sky130_fd_sc_hd__dfrtp_1
+Xdone clk q6 clear_b vss vss vdd vdd done sky130_fd_sc_hd__dfrtp_1
 
 * drive the integrator reset switches
 Xreset done vss vss vdd vdd reset sky130_fd_sc_hd__inv_4
