@@ -20,14 +20,14 @@ Ren enable_src enable 1k
 * load the bias cell with the other consumers' diodes
 Vref vref_src 0 0.5
 Rref vref_src vref 1k
-Xbias vref enable vcm ib1 ibd1 ib2 ibd2 ibq bgate bgate vdd_b 0 bias
+Xbias vref enable vcm ib1 ibd1 ib2 ibd2 ibq bgate bgate bgood vdd_b 0 bias
 XD1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD2 ibd1 ibd1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD3 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD4 ibd2 ibd2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gate the clock and load the reset
-Xclocking clk_in enable clk reset vdd_c 0 clocking
+Xclocking clk_in enable bgood clk reset vdd_c 0 clocking
 Creset reset 0 200f $ reset switch gates of both integrators
 
 * drive v2 like integrator2's output (2 kOhm, 100 fF)
@@ -87,9 +87,11 @@ Xout bit 0 0 vdd_l vdd_l bit_out sky130_fd_sc_hd__inv_1
 .meas tran input_down find v(ramp) when v(xq.srq)={vdd/2} fall=1 td={tramp+14*tclk}
 .meas tran hysteresis_mv param='1e3*(input_up-input_down)'
 
-* time the reset release from the 24th clock edge after enable
-.meas tran reset_release trig v(clk_in) val={vdd/2} rise=25 targ v(reset) val={vdd/2} fall=1
-.meas tran reset_release_ns param='1e9*reset_release'
+* time the reset release from the clk_in edge that releases it
+* The clk_in edges lie on the period grid of the first one, so the releasing edge is the last grid point before reset falls.
+.meas tran clk_first when v(clk_in)={vdd/2} rise=1
+.meas tran reset_fall when v(reset)={vdd/2} fall=1
+.meas tran reset_release_ns param='1e9*(reset_fall-clk_first-floor((reset_fall-clk_first)/tclk)*tclk)'
 
 * measure supply current, active and asleep
 .meas tran quantizer_avg avg i(vq) from={tedge+36*tclk} to={tedge+44*tclk}
