@@ -84,25 +84,71 @@ The crossover set by that margin puts a lag of roughly 4 to 6 ns on the proporti
 
 ## Quantizer and clocking
 
-The preamp is an lvt pair (W=4 L=0.25) with 20 kOhm loads and a 28.5 uA tail, with a gain of 4.7 at typical. The StrongARM evaluates on the rising edge and feeds a NAND SR latch through two inverters on each side. A static transmission-gate master-slave flip-flop retimes the decision on the falling edge, and the drivers give bit and bit_b with 8 to 21 ps of skew. The clocking cell gates clk_in with sky130_fd_sc_hd__dlclkp_4, which drives the quantizer's clock directly, and counts 24 gated edges with a ripple counter of dfrbp_1 flip-flops. A first dfrtp_1 flag sets on the 16th edge, when the 8s bit falls, and a second one, clocked by the 8s bit, sets on the 24th and releases reset 1.4 to 3.2 ns later. The extra eight cycles let the held DAC1 reference of the first integrator settle after the bias does.
+The preamp is an lvt pair (W=4 L=0.25) with 20 kOhm loads and a 28.5 uA tail, with a gain of 4.7 at typical. The StrongARM evaluates on the rising edge and feeds a NAND SR latch through two inverters on each side. A static transmission-gate master-slave flip-flop retimes the decision on the falling edge, and the drivers give bit and bit_b with 8 to 21 ps of skew.
 
 | Figure (`quantizer`) | typical | slow | slow_hot | fast |
 |---|---|---|---|---|
 | delay_ns | 0.562 | 0.808 | 0.825 | 0.393 |
 | hysteresis_mv (upper bound) | 0.052 | 0.053 | 0.053 | 0.051 |
 | quantizer supply (uA) | 32.6 | 28.9 | 28.2 | 37.7 |
-| clocking supply (uA) | 1.70 | 1.46 | 1.47 | 2.33 |
 
 The hysteresis is an upper bound set by the ramp's step of 50 uV a cycle. The flips occurred at +26 and -26 uV. Falling clock edge to bit takes 0.85 to 0.90 ns at slow, within the 1 ns of the excess-delay budget.
+
+### Clock gate and reset sequencing
+
+The clocking cell gates clk_in with sky130_fd_sc_hd__dlclkp_4, which drives the quantizer's clock directly, and holds both integrators in reset until the bias is good. The sequencer is a shift register of seven dfrtp_1 flip-flops, every one clocked by the gated clock. The first stage takes a constant one from a conb_1 tie cell, and reset is the last stage inverted by an inv_4, which drives the 200 fF of reset switch gates in both integrators.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk_in | input | clock from outside |
+| enable | input | high converts, low gates the clock off and clears the sequencer |
+| bgood | input | from the bias cell, high once the bias current is up |
+| clk | output | gated clock to the quantizer |
+| reset | output | high holds both integrators with their capacitors shorted |
+
+An and2_1 clears every flip-flop asynchronously while enable AND bgood is low. Reset is therefore high in sleep, from the start of any supply ramp (bgood is low then), and whenever the bias drops bgood, whatever state the flip-flops powered up in. When bgood rises, the first two stages synchronise the release of the clear, and reset falls on the 7th rising edge of the gated clock after bgood rises. If bgood rises just before an edge, inside the recovery time of the first stage, that edge is missed and reset falls on the 8th. Runs made by hand outside the bench, stepping bgood towards the edge in 10 ps steps, put that window at the last 30 ps before the gated edge at typical and the last 20 ps at slow. The held DAC1 reference of the first integrator is sampled when reset falls, 7 cycles (0.34 us) after bgood.
+
+The `sequencing` bench runs five clocking cells side by side, each with its gated clock loaded by an inv_4 and 15 fF, and its reset by 200 fF. clk_in comes through 50 Ohm with 0.5 ns edges, and enable and bgood through 1 kOhm with 1 ns edges. reset_edges counts the rising edges of the gated clock from bgood crossing half the supply to reset falling, and reset_release_ns is the time from the releasing edge to reset falling. The `quantizer` bench times its reset_release_ns from the clk_in edge, so its figure includes the delay of the clock gate.
+
+| Case | Figure |
+|---|---|
+| wake, bgood in the high phase of the clock | reset_edges, reset_release_ns |
+| bgood just before a rising edge (good_lead_ns) | reset_edges_before |
+| bgood just after a rising edge (good_lag_ns) | reset_edges_after |
+| clock starting 1 us after bgood, counted from the first gated edge | reset_edges_late |
+| enable and bgood dropped after four counted edges, then raised again | reset_edges_restart, from the second bgood |
+| supply ramp from 0 V in 0.5 us with enable tied high, bgood 350 ns after the ramp | reset_edges_set, reset_edges_clear, powerup_reset_min |
+
+In the power-up case, initial conditions on the storage nodes of every flip-flop start one cell in the state that releases reset at once and the other in the cleared state. A copy of the cell without the clear ramps up with reset low from the first state and high from the second, at typical, slow and fast. powerup_reset_min is the lowest reset level of both cells, as a fraction of the supply, from 1.2 V of the ramp until bgood rises.
+
+| Figure (`sequencing`) | typical | slow | slow_hot | fast |
+|---|---|---|---|---|
+| reset_edges | 7 | 7 | 7 | 7 |
+| reset_edges_before | 7 | 7 | 7 | 7 |
+| good_lead_ns | 0.487 | 0.586 | 0.570 | 0.437 |
+| reset_edges_after | 7 | 7 | 7 | 7 |
+| good_lag_ns | 0.612 | 0.515 | 0.530 | 0.663 |
+| reset_edges_late | 7 | 7 | 7 | 7 |
+| reset_edges_restart | 7 | 7 | 7 | 7 |
+| reset_edges_set, reset_edges_clear | 7, 7 | 7, 7 | 7, 7 | 7, 7 |
+| powerup_reset_min | 0.998 | 0.997 | 0.998 | 0.999 |
+| reset_release_ns | 0.519 | 0.809 | 0.841 | 0.384 |
+
+Six mismatch samples of `sequencing` at typical gave 7 edges in every case, reset_release_ns from 0.492 to 0.522 and powerup_reset_min from 0.9983 to 0.9984. One run takes about 70 s of CPU time at typical. The first cut of the bench, with a cell for each case over 2.1 us and a 0.1 ns step limit, took 18 minutes. The cases now share cells in turn, the step limit is 5 ns, and KLU solves the matrix.
+
+The seven flip-flops run for the whole conversion, so the cell draws 2.6 to 4.0 uA in `quantizer` at the four corners, against 1.5 to 2.3 uA for the ripple counter.
 
 ### Failures and fixes
 
 - The trapezoidal rule flipped the StrongARM's regeneration once the steps grew to about 70 ps, even with 47 mV at the latch. The quantizer, modulator and wake benches use Gear integration.
 - With the SR latch loading the StrongARM directly, the state-dependent input capacitance of the latch gave millivolts of hysteresis. Two inverters on each side isolate it, and the hysteresis is now below the bench's resolution.
-- With enable high from the start, the operating point left the counter in an arbitrary state. The quantizer bench starts with enable low for 20 ns.
 - dlclkp_1 followed by clkbuf_4 took 0.58 ns at slow against the 0.5 ns budget of the clock path. dlclkp_4 alone takes 0.3 ns.
 - The falling edge to bit took up to 1.04 ns at slow. Wider clock-phase inverters and a wider slave pass gate bring it to 0.90 ns.
 - bit and bit_b crossed at 1.0 V. A 3 um driver PMOS, down from 4 um, moves the crossing to 0.82 to 0.86 V at typical.
+- The first sequencer, a ripple counter of dfrbp_1 flip-flops that released reset on the 24th gated edge, was cleared only by enable low. At a power-up with enable already high it came up in any state. Its done flag could power up set, so reset never rose and the DAC1 reference of the first integrator was never held, and other states released reset after 1 to 23 edges, before the bias had settled. The quantizer bench held enable low for its first 20 ns to avoid this. Every flip-flop is now cleared while enable AND bgood is low, and bgood is low from the start of any supply ramp.
+- Under mismatch, the flags of the ripple counter, clocked by its ripple outputs, captured early, and one seeded sample at typical released reset on the 20th gated edge instead of the 24th. Every flip-flop now runs on the gated clock itself.
+- The ripple counter counted from the first clock edge after enable rather than from the moment the bias was good, so a clock that started late after enable broke the 2 us wake limit. The count now starts when bgood rises, through the two synchronising stages.
+- Measured from 1.0 V of the ramp, the power-up reset level fell to 0.02 of the supply at slow, because the hvt PMOS devices of the standard cells cannot pull reset up below about 1.15 V at -40 C. The level is held from 1.2 V, where it is at least 0.997 at every corner.
 
 Note that with v2p exactly equal to v2n, as in reset, the StrongARM can stay metastable for the whole high phase in ngspice, which has no noise. The SR latch still resolves and bit stays at full swing.
 
