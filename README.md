@@ -11,8 +11,8 @@ Both DACs steer current into the integrators' virtual grounds, so each DAC weigh
                      ^                              ^                     (rising edge)        (falling edge) |
           DAC1 +/-10 uA                   DAC2 +/-0.53 uA                                                     |
                      +------------------------------+------------------- bit, bit_b (NRZ, half a period later) --+
- vref 0.5 V --> bias: OTA + res_high_po V-to-I --> Iref = vref/Rbias, VCM = 0.9 V, mirrored currents, power-down
- clk, enable --> clocking: gated clock, integrator reset for 24 cycles after enable
+ vref 0.5 V --> bias: OTA + res_high_po V-to-I --> Iref = vref/Rbias, VCM = 0.9 V, mirrored currents, bias-good, power-down
+ clk, enable --> clocking: gated clock, integrator reset until 7 clock edges after bias-good
 ```
 
 ## Results
