@@ -1,5 +1,6 @@
 # kawa-tally
 CONFIG := signoff/kawa_tally.toml
+CROSSED := signoff/crossed.toml
 PYTHON ?= python3
 CORNER ?= typical
 
@@ -17,6 +18,7 @@ pytest:
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run $(CROSSED)
 
 # README results from the last sign-off run
 results:

@@ -58,8 +58,8 @@ Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` o
 |---|---|---|
 | inp, inn | input | 0.9 V common mode, 0.5 V peak per side at full scale, into 50 kOhm |
 | vref | input | 0.5 V, no DC load beyond gate leakage |
-| clk | input | 20.48 MHz, 0 to vdd, 50% duty |
-| enable | input | high converts, low sleeps with every bias current off |
+| clk | input | 20.48 MHz, 0 to vdd, 50% duty, running within 1 us after enable rises |
+| enable | input | high converts, low sleeps with every bias current off, and may already be high while the supply ramps |
 | bit | output | NRZ bitstream, 1 means the input is positive, updated on the falling clock edge |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
