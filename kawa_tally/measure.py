@@ -1,4 +1,4 @@
-"""Fraction of ones, SNDR and wake time."""
+"""Fraction of ones, wrong decisions, SNDR and wake time."""
 
 import numpy as np
 
@@ -18,8 +18,8 @@ def rising_edges(time, clock, threshold):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
-def ones_fraction(time, bit, edges, first, count, threshold):
-    """Fraction of ones among the bits decided at rising edges first .. first+count-1.
+def decided_bits(time, bit, edges, first, count, threshold):
+    """Bits decided at rising edges first .. first+count-1, as booleans.
 
     A bit decided at edge k is retimed on the following falling edge, so it is
     read at edge k+1, half a period after it settled.
@@ -28,11 +28,35 @@ def ones_fraction(time, bit, edges, first, count, threshold):
         raise MeasureError("the window must hold at least one cycle")
     if first + count >= len(edges):
         raise MeasureError(f"the run has {len(edges)} rising edges, the window needs {first + count + 1}")
+    if len(bit) != len(time) or not np.all(np.isfinite(bit)):
+        raise MeasureError("the bit trace is short or not finite")
     samples = np.interp(edges[first + 1:first + count + 1], time, bit)
     low, high = threshold * 0.4, threshold * 1.6
     if np.any((samples > low) & (samples < high)):
         raise MeasureError("a bit was read between the logic levels")
-    return float(np.mean(samples > threshold))
+    return samples > threshold
+
+
+def ones_fraction(time, bit, edges, first, count, threshold):
+    """Fraction of ones among the bits decided at rising edges first .. first+count-1."""
+    return float(np.mean(decided_bits(time, bit, edges, first, count, threshold)))
+
+
+def wrong_decisions(time, bit, difference, edges, first, count, threshold, dead_band):
+    """Bits decided at rising edges first .. first+count-1 against the sign of the quantizer input.
+
+    A one decided while the difference lies below -dead_band, or a zero while
+    it lies above dead_band, counts as wrong. The difference is read at the
+    edge that decides the bit.
+    """
+    if not dead_band >= 0:
+        raise MeasureError("the dead band must not be negative")
+    bits = decided_bits(time, bit, edges, first, count, threshold)
+    if len(difference) != len(time) or not np.all(np.isfinite(difference)):
+        raise MeasureError("the quantizer input trace is short or not finite")
+    sampled = np.interp(edges[first:first + count], time, difference)
+    wrong = (bits & (sampled < -dead_band)) | (~bits & (sampled > dead_band))
+    return int(np.count_nonzero(wrong))
 
 
 def sndr_db(bits, sample_rate, tone, band, signal_bins=3):
@@ -125,3 +149,4 @@ def wake_time(time, supply_current, common_modes, edges, enable_time,
 def peak_deviation(values, level):
     """Largest distance from level over several traces."""
     return float(max(np.max(np.abs(np.asarray(trace) - level)) for trace in values))
+

@@ -76,6 +76,89 @@ def test_no_clock_fails():
         measure.rising_edges(time, np.zeros_like(time), 0.9)
 
 
+# Wrong decisions
+
+def quantizer_input(pattern, cycles, level=0.05):
+    """A difference whose sign follows the pattern around each rising edge."""
+    time, clock, bits = clock_and_bits(pattern, cycles)
+    index = np.floor(time / PERIOD).astype(int)
+    difference = np.array([level if pattern[k % len(pattern)] else -level for k in index])
+    return time, clock, bits, difference
+
+
+def wrong(time, clock, bits, difference, dead_band=0.005):
+    edges = measure.rising_edges(time, clock, 0.9)
+    return measure.wrong_decisions(time, bits, difference, edges, 32, 256, 0.9, dead_band)
+
+
+def at_edge(time, k):
+    return (time >= k * PERIOD) & (time < (k + 1) * PERIOD)
+
+
+def test_right_decisions_count_zero():
+    assert wrong(*quantizer_input([1, 1, 0, 1, 0, 0, 0], 300)) == 0
+
+
+def test_planted_wrong_bit_is_counted():
+    time, clock, bits, difference = quantizer_input([1, 0, 0, 0], 300)
+    # edge 101 decides a zero, so a positive input there makes it wrong
+    difference[at_edge(time, 101)] = 0.2
+    assert wrong(time, clock, bits, difference) == 1
+
+
+def test_swapped_input_makes_every_decision_wrong():
+    time, clock, bits, difference = quantizer_input([1, 1, 0, 1, 0], 300)
+    assert wrong(time, clock, bits, -difference) == 256
+
+
+def test_wrong_ones_and_wrong_zeros_in_both_orders():
+    for first, second in ((60, 61), (61, 60)):
+        time, clock, bits, difference = quantizer_input([1, 0], 300)
+        # edge 60 decides a one and edge 61 a zero
+        difference[at_edge(time, first)] *= -1
+        assert wrong(time, clock, bits, difference) == 1
+        difference[at_edge(time, second)] *= -1
+        assert wrong(time, clock, bits, difference) == 2
+
+
+def test_wrong_bit_inside_the_dead_band_is_not_counted():
+    time, clock, bits, difference = quantizer_input([1, 0, 0, 0], 300)
+    # edge 100 decides a one against -3 mV
+    difference[at_edge(time, 100)] = -0.003
+    assert wrong(time, clock, bits, difference, dead_band=0.005) == 0
+    assert wrong(time, clock, bits, difference, dead_band=0.002) == 1
+
+
+def test_wrong_decisions_window_edges():
+    time, clock, bits, difference = quantizer_input([1], 300)
+    for k in (31, 32, 287, 288):
+        difference[at_edge(time, k)] = -0.1
+    # edges 32 and 287 are inside the window, 31 and 288 outside
+    assert wrong(time, clock, bits, difference) == 2
+
+
+def test_wrong_decisions_reject_garbled_traces():
+    time, clock, bits, difference = quantizer_input([1, 0], 300)
+    broken = difference.copy()
+    broken[at_edge(time, 100)] = np.nan
+    with pytest.raises(measure.MeasureError):
+        wrong(time, clock, bits, broken)
+    with pytest.raises(measure.MeasureError):
+        wrong(time, clock, bits, difference[:len(time) // 2])
+    with pytest.raises(measure.MeasureError):
+        wrong(time, clock, bits[:len(time) // 2], difference)
+    with pytest.raises(measure.MeasureError):
+        wrong(time, clock, np.where(at_edge(time, 150), 0.9, bits), difference)
+    with pytest.raises(measure.MeasureError):
+        wrong(time, clock, bits, difference, dead_band=-0.001)
+
+
+def test_wrong_decisions_reject_a_short_run():
+    time, clock, bits, difference = quantizer_input([1, 0], 200)
+    with pytest.raises(measure.MeasureError):
+        wrong(time, clock, bits, difference)
+
+
 # SNDR
 
 def tones(amplitude, spur, spur_bin=77, length=8192, tone_bin=13):
