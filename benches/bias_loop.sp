@@ -57,21 +57,10 @@ alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 40 1k 1g
 
-* combine both injections by Middlebrook's formula
+* keep the return ratios of both injections
 let ib = -i(vprobe)
-let ia = 1 - ib
 let tv = -ac1.va / ac1.vb
-let ti = ia / ib
-let t = (tv * ti - 1) / (tv + ti + 2)
-let tmag = mag(t)
-let tph = cph(t) * 180 / pi
-let gain_db = db(t[0])
-echo "loop_gain_db = $&gain_db"
-
-* read the margin at crossover
-meas ac ugf_hz when tmag=1 fall=1
-meas ac phase_deg find tph at=ugf_hz
-let pm = 180 + phase_deg
-echo "pm_deg = $&pm"
+let ti = (1 - ib) / ib
+write bias_loop.raw tv ti
 .endc
 .end

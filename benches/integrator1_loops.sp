@@ -91,40 +91,11 @@ alter ipcm acmag = 1
 ac dec 20 1 10g
 let icq = -i(vpcm)
 
-* combine the injections
-let tv = -ac1.vdp / ac1.vdq
-let ti = (1 - ac2.idq) / ac2.idq
-let tdiff = (tv * ti - 1) / (tv + ti + 2)
-let tv = -ac3.vcp / ac3.vcq
-let ti = (1 - icq) / icq
-let tcm = (tv * ti - 1) / (tv + ti + 2)
-let tdmag = mag(tdiff)
-let tdph = cph(tdiff) * 180 / pi
-let tcmag = mag(tcm)
-let tcph = cph(tcm) * 180 / pi
-
-* read the phase at the last unity crossing
-meas ac ugf_diff_hz when tdmag=1 fall=last
-meas ac phase_diff_deg find tdph at=ugf_diff_hz
-meas ac ugf_cm_hz when tcmag=1 fall=last
-meas ac phase_cm_deg find tcph at=ugf_cm_hz
-let pmd = 180 + phase_diff_deg
-let pmc = 180 + phase_cm_deg
-
-* wrap the margins into -180 to 180 degrees
-if pmd > 180
-  let pmd = pmd - 360
-end
-if pmd <= -180
-  let pmd = pmd + 360
-end
-if pmc > 180
-  let pmc = pmc - 360
-end
-if pmc <= -180
-  let pmc = pmc + 360
-end
-echo "pm_diff_deg = $&pmd"
-echo "pm_cm_deg = $&pmc"
+* keep the return ratios of both injections at each break
+let tv_diff = -ac1.vdp / ac1.vdq
+let ti_diff = (1 - ac2.idq) / ac2.idq
+let tv_cm = -ac3.vcp / ac3.vcq
+let ti_cm = (1 - icq) / icq
+write integrator1_loops.raw tv_diff ti_diff tv_cm ti_cm
 .endc
 .end

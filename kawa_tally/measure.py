@@ -1,4 +1,4 @@
-"""Fraction of ones, wrong decisions, SNDR and wake time."""
+"""Fraction of ones, wrong decisions, SNDR, wake time and loop-gain margins."""
 
 import numpy as np
 
@@ -150,3 +150,44 @@ def peak_deviation(values, level):
     """Largest distance from level over several traces."""
     return float(max(np.max(np.abs(np.asarray(trace) - level)) for trace in values))
 
+
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from the return ratios of a voltage and a current injection at one break."""
+    tv = np.asarray(voltage_ratio, dtype=complex)
+    ti = np.asarray(current_ratio, dtype=complex)
+    if tv.shape != ti.shape:
+        raise MeasureError("the two injections have different lengths")
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(frequency, loop):
+    """Unity-gain frequency and phase margin in degrees, at the last downward unity crossing.
+
+    The phase is unwrapped from the first point, interpolated linearly in
+    frequency as ngspice's measure does, and the margin is wrapped into
+    -180 to 180 degrees.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if frequency.shape != loop.shape or len(frequency) < 2:
+        raise MeasureError("the frequency and loop-gain vectors do not match")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop))):
+        raise MeasureError("the loop gain is not finite")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the frequency does not rise")
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+
+    # Find the last fall through unity
+    falls = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if len(falls) == 0:
+        raise MeasureError("the loop gain never falls through unity")
+    k = falls[-1]
+    unity = frequency[k] + (1 - magnitude[k]) * (frequency[k + 1] - frequency[k]) / (magnitude[k + 1] - magnitude[k])
+    margin = 180 + float(np.interp(unity, frequency, phase))
+
+    # Wrap the margin
+    margin = (margin + 180) % 360 - 180
+    if margin == -180:
+        margin = 180.0
+    return float(unity), float(margin)

@@ -1,4 +1,4 @@
-"""Figures that the modulator and wake benches print after their runs."""
+"""Figures that the benches print after their runs."""
 
 import os
 import sys
@@ -72,7 +72,36 @@ def wake(folder, vdd):
         raw.figure(f"{stage}_cm_final_v", float(measure.cycle_means(time, mode, last).mean()))
 
 
-BENCHES = {"modulator": modulator, "wake": wake}
+def margins(folder, bench, suffixes):
+    """Unity-gain frequency and phase margin of each loop from its two injections."""
+    names = [f"{kind}{suffix}" for suffix in suffixes for kind in ("tv", "ti")]
+    frequency, traces = raw.read_ac(folder / f"{bench}.raw", names)
+    gains = []
+    for suffix in suffixes:
+        gain = measure.middlebrook(traces[f"tv{suffix}"], traces[f"ti{suffix}"])
+        unity, margin = measure.phase_margin(frequency, gain)
+        raw.figure(f"ugf{suffix}_hz", unity)
+        raw.figure(f"pm{suffix}_deg", margin)
+        gains.append(gain)
+    return gains
+
+
+def integrator_loops(bench):
+    return lambda folder, vdd: margins(folder, bench, ["_diff", "_cm"])
+
+
+def bias_loop(folder, vdd):
+    gain, = margins(folder, "bias_loop", [""])
+    raw.figure("loop_gain_db", float(20 * np.log10(abs(gain[0]))))
+
+
+BENCHES = {
+    "modulator": modulator,
+    "wake": wake,
+    "integrator1_loops": integrator_loops("integrator1_loops"),
+    "integrator2_loops": integrator_loops("integrator2_loops"),
+    "bias_loop": bias_loop,
+}
 
 
 def main(argv):

@@ -13,14 +13,22 @@ CASES = Path(__file__).parent / "cases"
 PERIOD = 50e-9
 
 
+def run_case(folder, name):
+    """Run a case in ngspice and return its raw file."""
+    shutil.copy(CASES / f"{name}.sp", folder)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / f"{name}.raw"
+
+
 @pytest.fixture(scope="module")
 def bitstream(tmp_path_factory):
-    """Run the bitstream case in ngspice and return its raw file."""
-    folder = tmp_path_factory.mktemp("bitstream")
-    shutil.copy(CASES / "bitstream.sp", folder)
-    done = subprocess.run(["ngspice", "-b", "bitstream.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder / "bitstream.raw"
+    return run_case(tmp_path_factory.mktemp("bitstream"), "bitstream")
+
+
+@pytest.fixture(scope="module")
+def loop(tmp_path_factory):
+    return run_case(tmp_path_factory.mktemp("loop"), "loop")
 
 
 def clock_and_bits(pattern, cycles):
@@ -278,6 +286,106 @@ def test_peak_deviation_worst_in_both_orders():
     assert measure.peak_deviation([two, one], 0.9) == pytest.approx(0.2)
 
 
+# Loop gain
+
+def two_pole_loop(frequency, margin, unity=10e6):
+    """An integrator with a second pole, scaled to cross unity at the given frequency and margin."""
+    pole = unity / np.tan(np.radians(90 - margin))
+    s = 1j * frequency / unity
+    return np.sqrt(1 + (unity / pole) ** 2) / (s * (1 + 1j * frequency / pole))
+
+
+def injections(loop, ratio):
+    """Return ratios that a voltage and a current injection read where source over load impedance is ratio."""
+    return loop * (1 + ratio) + ratio, loop * (1 + 1 / ratio) + 1 / ratio
+
+
+FREQUENCY = np.logspace(0, 10, 201)
+
+
+def test_margin_of_a_known_loop():
+    for margin in (45.0, 60.0, 75.0):
+        unity, found = measure.phase_margin(FREQUENCY, two_pole_loop(FREQUENCY, margin))
+        assert unity == pytest.approx(10e6, rel=0.01)
+        assert found == pytest.approx(margin, abs=0.2)
+
+
+def test_middlebrook_recovers_the_loop_at_any_impedance_ratio():
+    loop = two_pole_loop(FREQUENCY, 60.0)
+    for ratio in (0.1, 1.0, 30.0):
+        combined = measure.middlebrook(*injections(loop, ratio))
+        assert np.allclose(combined, loop, rtol=1e-9)
+        assert measure.phase_margin(FREQUENCY, combined)[1] == pytest.approx(60.0, abs=0.2)
+    # the voltage injection alone reads a loop that is too fast where the ratio is not small
+    voltage, _ = injections(loop, 1.0)
+    assert measure.phase_margin(FREQUENCY, voltage)[0] > 1.3 * 10e6
+
+
+def test_margin_reads_the_last_crossing():
+    loop = two_pole_loop(FREQUENCY, 60.0)
+    # a notch that dips below unity at 1 kHz leaves two more crossings before the real one
+    notch = np.where((FREQUENCY > 500) & (FREQUENCY < 2000), 1e-6, 1.0)
+    unity, margin = measure.phase_margin(FREQUENCY, loop * notch)
+    assert unity == pytest.approx(10e6, rel=0.01)
+    assert margin == pytest.approx(60.0, abs=0.2)
+
+
+def test_margin_is_wrapped():
+    loop = two_pole_loop(FREQUENCY, 60.0)
+    # positive feedback reads 240 degrees before the wrap
+    assert measure.phase_margin(FREQUENCY, -loop)[1] == pytest.approx(-120.0, abs=0.2)
+    # a delay of one period at the crossing takes the phase 360 degrees further down
+    dense = np.logspace(6, 8, 2001)
+    late = two_pole_loop(dense, 60.0) * np.exp(-2j * np.pi * dense * 100e-9)
+    assert measure.phase_margin(dense, late)[1] == pytest.approx(60.0, abs=0.2)
+
+
+def loop_case_gain(frequency):
+    """The loop gain of the loop case, from its element values."""
+    return 1000 * 10 * (2 / 3) / ((1 + 1j * frequency / 100) * (1 + 1j * frequency / 1e6))
+
+
+def test_margin_from_ngspice_injections(loop):
+    frequency, traces = raw.read_ac(loop, ["tv", "ti"])
+    unity, margin = measure.phase_margin(frequency, measure.middlebrook(traces["tv"], traces["ti"]))
+
+    # solve the case's own loop gain for its unity crossing
+    low, high = 1e3, 1e7
+    for _ in range(100):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if abs(loop_case_gain(middle)) > 1 else (low, middle)
+    expected = 180 + np.degrees(np.angle(loop_case_gain(low)))
+    assert unity == pytest.approx(low, rel=0.002)
+    assert margin == pytest.approx(expected, abs=0.05)
+
+
+def test_loop_bench_script_prints_the_margin(loop, monkeypatch, tmp_path, capsys):
+    from kawa_tally import post
+    shutil.copy(loop, tmp_path / "bias_loop.raw")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["bias_loop"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["pm_deg"]) == pytest.approx(60.0, abs=0.1)
+    assert float(printed["loop_gain_db"]) == pytest.approx(20 * np.log10(1000 * 10 * 2 / 3), abs=0.01)
+
+
+def test_margin_rejects_bad_loops():
+    loop = two_pole_loop(FREQUENCY, 60.0)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(FREQUENCY, loop * 1e-9)
+    broken = loop.copy()
+    broken[50] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(FREQUENCY, broken)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(FREQUENCY[:100], loop)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(FREQUENCY[::-1], loop)
+    with pytest.raises(measure.MeasureError):
+        measure.middlebrook(loop, loop[:100])
+
+
 # Raw files
 
 def test_truncated_raw_fails(bitstream, tmp_path):
@@ -306,6 +414,19 @@ def test_garbled_time_axis_fails(bitstream, tmp_path):
     broken.write_bytes(bytes(data))
     with pytest.raises(raw.RawError):
         raw.read(broken, ["v(clk)", "v(bit)"])
+
+
+def test_truncated_ac_raw_fails(loop, tmp_path):
+    data = loop.read_bytes()
+    broken = tmp_path / "cut.raw"
+    broken.write_bytes(data[:-40])
+    with pytest.raises(raw.RawError):
+        raw.read_ac(broken, ["tv", "ti"])
+
+
+def test_transient_raw_is_not_ac(bitstream):
+    with pytest.raises(raw.RawError):
+        raw.read_ac(bitstream, ["v(clk)"])
 
 
 def test_missing_trace_and_file_fail(bitstream, tmp_path):
