@@ -1,9 +1,9 @@
 modulator: fraction of ones at a DC input, from sleep
 .include modulator_setup.sp
 
-.tran 2n {290.5*period}
-* Use Gear integration, because the trapezoidal rule can flip a StrongARM decision
-* once its steps grow. The 2 ns step limit cuts the run time by a third against 1 ns.
+.tran 1n {290.5*period}
+* Use Gear integration and a 1 ns step limit. The StrongARM can settle the wrong way when one
+* step of 0.1 ns or more spans the gated clock's edge, and a 2 ns limit allows such steps.
 .option method=gear
 
 .control

@@ -5,9 +5,9 @@ wake: enable to the first valid bit
 .param enable_time={4*period}
 .param input_fraction=0.1
 
-.tran 2n {104.5*period}
-* Use Gear integration, because the trapezoidal rule can flip a StrongARM decision
-* once its steps grow. The 2 ns step limit cuts the run time by a third against 1 ns.
+.tran 1n {104.5*period}
+* Use Gear integration and a 1 ns step limit. The StrongARM can settle the wrong way when one
+* step of 0.1 ns or more spans the gated clock's edge, and a 2 ns limit allows such steps.
 .option method=gear
 
 .control
