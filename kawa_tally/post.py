@@ -12,6 +12,7 @@ FIRST_CYCLE = 32
 CYCLES = 256
 COMMON_MODE = 0.9
 FINAL_CYCLES = 10
+DEAD_BAND = 0.055  # five sigma of the quantizer's trip point over 30 mismatch samples (11.0 mV), hysteresis below 0.05 mV
 
 
 def run_folder():
@@ -29,13 +30,16 @@ def supply():
 
 
 def modulator(folder, vdd):
-    """Fraction of ones over cycles 32 to 287, with the power and the integrators' swing there."""
+    """Fraction of ones over cycles 32 to 287, with the decisions against v2, the power and the swing there."""
     nodes = ["v(xmod.v1p)", "v(xmod.v1n)", "v(xmod.v2p)", "v(xmod.v2n)"]
     time, traces = raw.read(folder / "modulator.raw", ["v(clk)", "v(enable)", "v(bit)", "i(vsup)", *nodes])
     enable = measure.rising_edges(time, traces["v(enable)"], vdd / 2)[0]
     edges = measure.rising_edges(time, traces["v(clk)"], vdd / 2)
     edges = edges[edges > enable]
     raw.figure("ones", measure.ones_fraction(time, traces["v(bit)"], edges, FIRST_CYCLE, CYCLES, vdd / 2))
+    difference = traces["v(xmod.v2p)"] - traces["v(xmod.v2n)"]
+    raw.figure("wrong_decisions", measure.wrong_decisions(time, traces["v(bit)"], difference, edges,
+                                                          FIRST_CYCLE, CYCLES, vdd / 2, DEAD_BAND))
     window = edges[FIRST_CYCLE:FIRST_CYCLE + CYCLES + 1]
     current = measure.cycle_means(time, -traces["i(vsup)"], window).mean()
     raw.figure("power_mw", current * vdd * 1e3)
@@ -46,8 +50,9 @@ def modulator(folder, vdd):
         side = node[7:-1]
         raw.figure(f"{side}_peak_v", measure.peak_deviation([traces[node][inside]], COMMON_MODE))
     for stage in ("v1", "v2"):
-        mode = (traces[f"v(xmod.{stage}p)"] + traces[f"v(xmod.{stage}n)"]) / 2
-        raw.figure(f"{stage}_cm_v", float(np.mean(mode[inside])))
+        sides = [traces[f"v(xmod.{stage}{side})"][inside] for side in ("p", "n")]
+        raw.figure(f"{stage}_peak_v", measure.peak_deviation(sides, COMMON_MODE))
+        raw.figure(f"{stage}_cm_v", float(np.mean((sides[0] + sides[1]) / 2)))
 
 
 def wake(folder, vdd):
