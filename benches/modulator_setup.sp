@@ -5,9 +5,14 @@
 .param period={1/20.48e6}
 .param input_fraction=0.5
 .param enable_time=1n
+.param enable_rise=0.5n
+.param supply_start=1
+.param supply_ramp=1n
+.param clock_stop=1
+.param clock_restart=2
 
-* Supplies
-vsup vdd 0 {vdd}
+* Supplies, constant unless a testbench ramps them from supply_start
+vsup vdd 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
 vload vddl 0 {vdd}
 
 * Reference and input through their source impedances
@@ -21,9 +26,12 @@ cinp inp 0 1p
 cinn inn 0 1p
 
 * Clock and enable with real edges
-vclk clk_src 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
+* The clock stops from clock_stop to clock_restart, both placed in a low phase.
+vclk clk_free 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
+vgap clk_gap 0 pwl(0 1 {clock_stop} 1 {clock_stop+1n} 0 {clock_restart} 0 {clock_restart+1n} 1)
+bclk clk_src 0 v = v(clk_free) * v(clk_gap)
 rclk clk_src clk 50
-ven enable_src 0 pwl(0 0 {enable_time} 0 {enable_time+0.5n} {vdd})
+ven enable_src 0 pwl(0 0 {enable_time} 0 {enable_time+enable_rise} {vdd})
 ren enable_src enable 50
 
 * Device under test

@@ -5,6 +5,12 @@ wake: enable to the first valid bit
 .param enable_time={4*period}
 .param input_fraction=0.1
 
+* Stop the clock before enable and restart it clock_delay periods after, when asked
+* The first edge after the restart comes clock_delay + 0.5 periods after enable.
+.param clock_delay=0
+.param clock_stop={clock_delay > 0 ? 3.25*period : 1}
+.param clock_restart={clock_delay > 0 ? (4 + clock_delay)*period + period/4 : 2}
+
 .tran 1n {104.5*period}
 * Use Gear integration and a 1 ns step limit. The StrongARM can settle the wrong way when one
 * step of 0.1 ns or more spans the gated clock's edge, and a 2 ns limit allows such steps.
