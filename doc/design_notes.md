@@ -108,36 +108,94 @@ Note that with v2p exactly equal to v2n, as in reset, the StrongARM can stay met
 
 ## Whole modulator
 
-`circuits/modulator.sp` only joins the five cells: every break pair (v1p and fbp, cmo and cmg, bo and bg) is one net there. The `modulator` bench starts from sleep, raises enable at cycle 0 and counts the bits decided at rising edges 32 to 287. Each bit is read at the next rising edge, half a period after the falling edge that retimed it. The bench feeds the input through 100 Ohm and 1 pF per side, vref through 1 kOhm and the clock through 50 Ohm with 0.5 ns edges, and loads bit with a sky130_fd_sc_hd__inv_1.
+`circuits/modulator.sp` only joins the five cells: every break pair (v1p and fbp, cmo and cmg, bo and bg) is one net there. The `modulator` and `wake` benches share their set-up in `benches/modulator_setup.sp`, which feeds the input through 100 Ohm and 1 pF per side, vref through 1 kOhm and the clock through 50 Ohm with 0.5 ns edges, and loads bit with a sky130_fd_sc_hd__inv_1. Its parameters are set again after the include by a bench that needs other values:
 
-| Corner (`modulator`, half of full scale) | ones | power_mw | v1 peak per side (V) | v2 peak per side (V) |
-|---|---|---|---|---|
-| typical | 0.750 | 0.854 | 0.187 | 0.155 |
-| slow | 0.750 | 0.696 | 0.097 | 0.065 |
-| slow_hot | 0.750 | 0.658 | 0.098 | 0.060 |
-| fast | 0.750 | 1.063 | 0.224 | 0.321 |
+| Parameter | Default | Meaning |
+|---|---|---|
+| input_fraction | 0.5 | DC input as a fraction of full scale |
+| enable_time | 1 ns | start of the enable edge, which rises in 0.5 ns |
+| period | 1/20.48 MHz | clock period |
 
-At fast and -0.5 of full scale, v2 peaks at 0.40 V per side and v1 at 0.26 V, beyond the 0.25 V swing of the specification. At typical and -0.5 of full scale, with the held DAC1 reference and the 24-cycle reset, v2 peaks at 0.39 V per side in one burst of 16 zeros near cycle 117, while small changes to the run (the first cut of the cell, a 16-cycle reset) gave 0.13 to 0.17 V. The ideal-loop arithmetic of the plan gave at most 0.19 V, so the excess comes from the transistor loop, most likely the lag of the proportional path through OTA2 and the DAC1 steps on v1, which leave the loop with little margin against such excursions. This stands in `signoff/pending` until the corners are closed and the model can size that margin.
+The `modulator` bench starts from sleep, raises enable at cycle 0 and counts the bits decided at rising edges 32 to 287. Each bit is read at the next rising edge, half a period after the falling edge that retimed it. Over the same window the bench prints wrong_decisions, the number of bits whose sign disagrees with v2p - v2n at the edge that decided them by more than 55 mV. The dead band is five times the sigma of the quantizer's trip point, which was 11.0 mV over 30 mismatch samples at typical (mean 0.4 mV, extremes -16 and +22 mV) in runs made by hand of the quantizer with the bias and clocking cells of the `quantizer` bench on a ramp of 0.5 mV a cycle. The hysteresis, at most about 0.05 mV, adds nothing. The project rows `decisions` and `decisions_mismatch` hold wrong_decisions at zero on every run of the bench.
 
-The first runs of the modulator bench took 420 s at typical with a 0.5 ns step limit. A 60-cycle test at typical gave 59 s with the trapezoidal rule and a 0.5 ns limit, 49 s with Gear and 1 ns, 31 s with Gear and 2 ns, and 32 s with Gear and 4 ns, with the same fraction of ones in every case. Raising reltol to 2e-3 gave 26 s but a visibly different bit pattern, so it was not taken. The bench runs Gear with a 2 ns limit.
+| `modulator` run | ones | wrong_decisions | v1_peak_v | v2_peak_v | power_mw |
+|---|---|---|---|---|---|
+| typical, -0.5 | 0.250 | 0 | 0.134 | 0.094 | 0.854 |
+| typical, 0 | 0.504 | 0 | 0.091 | 0.074 | 0.856 |
+| typical, 0.5 | 0.746 | 0 | 0.133 | 0.090 | 0.854 |
+| slow, -0.5 | 0.242 | 0 | 0.102 | 0.070 | 0.696 |
+| slow, 0 | 0.500 | 0 | 0.066 | 0.054 | 0.697 |
+| slow, 0.5 | 0.758 | 0 | 0.097 | 0.066 | 0.696 |
+| slow_hot, -0.5 | 0.250 | 0 | 0.099 | 0.062 | 0.658 |
+| slow_hot, 0 | 0.500 | 0 | 0.065 | 0.048 | 0.659 |
+| slow_hot, 0.5 | 0.750 | 0 | 0.095 | 0.060 | 0.658 |
+| fast, -0.5 | 0.254 | 0 | 0.210 | 0.193 | 1.064 |
+| fast, 0 | 0.500 | 0 | 0.113 | 0.105 | 1.064 |
+| fast, 0.5 | 0.750 | 0 | 0.211 | 0.204 | 1.063 |
+| typical, 0.5, 6 mismatch samples | 0.746 to 0.754 | 0 | 0.128 to 0.156 | 0.091 to 0.113 | 0.824 to 0.864 |
+
+The peaks are the larger deviation of either side from 0.9 V over the counted window. Every figure of the swing rows now lies within 0.25 V, the largest being 0.211 V for v1 and 0.204 V for v2 at fast and half of full scale.
+
+### Failures and fixes
+
+- The benches made decisions against the sign of v2, because of the step control. At typical and -0.5 of full scale under Gear with a 2 ns limit, the bit decided at edge 110 came out one against -225 mV at the quantizer, and the burst of zeros that followed took v2 to 0.39 V per side. At fast the same runs reached 0.40 V. Every wrong decision came with one time step of 91 to 250 ps across the rising edge of the gated clock, inside which the StrongARM settled the wrong way. A 1 ns limit keeps that step at 79 ps or less in every run below and made no wrong decision, so the `modulator`, `wake` and `quantizer` benches run Gear with a 1 ns limit. The v2 peaks of 0.39 and 0.40 V were numerical, not a weakness of the loop.
+- Breakpoints on the clock source (extra corners on its edge and after it) were cheaper than a 1 ns limit at typical, but steps as long as the spacing of the corners still spanned the gated clock's edge at fast, where it comes 0.1 ns after the clock's midpoint against 0.3 ns at slow, and made 15 wrong decisions.
+
+The candidates were compared with runs of the same deck under a 0.1 ns limit, decision by decision from edge 16 (the quantizer is still being biased before that), and each decision was checked against the sign of the run's own v2 beyond 5 mV. A 0.1 ns run and a candidate part for good at the first near tie, where both inputs lie within a few millivolts and the integration error of a few millivolts decides, so the count against the 0.1 ns run stops there. At typical and zero input every candidate took the mirror image of the 0.1 ns run from a tie during start-up, and was compared with that image. The runs were private copies of the `modulator` deck with 290 cycles (130 cycles for the screen at typical). CPU times were taken on a machine shared with other runs, so they vary by about 20% from run to run, and the Newton iterations give the cost more steadily.
+
+| Step control | Corner, input | Against the 0.1 ns run | Wrong against own v2 | CPU (s) | Newton iterations |
+|---|---|---|---|---|---|
+| Gear, 2 ns | typical, -0.5 | wrong at edge 23 (-37 mV) | 13, up to 225 mV | 167 | 105802 |
+| Gear, 1 ns | typical, -0.5 | same to a tie at edge 91 (+2.0 mV) | 0 | 201 | 120660 |
+| Gear, 0.1 ns | typical, -0.5 | | 0 | 851 | 357567 |
+| Gear, 2 ns | typical, 0 | wrong at edge 20 (-38 mV) | 14, up to 190 mV | 216 | 110077 |
+| Gear, 1 ns | typical, 0 | same to a tie at edge 48 (+6.4 mV) | 0 | 224 | 127659 |
+| Gear, 0.1 ns | typical, 0 | | 0 | 870 | 360662 |
+| Gear, 2 ns | typical, 0.5 | wrong at edge 20 (-39 mV) | 12, up to 57 mV | 166 | 106118 |
+| Gear, 1 ns | typical, 0.5 | same to a tie at edge 36 (-0.4 mV) | 0 | 221 | 122139 |
+| Gear, 0.1 ns | typical, 0.5 | | 0 | 761 | 359316 |
+| Gear, 2 ns | fast, -0.5 | parted during start-up | 6, up to 429 mV | 171 | 112489 |
+| Gear, 1 ns | fast, -0.5 | same to a tie at edge 260 (+0.7 mV) | 0 | 205 | 128819 |
+| Gear, 0.5 ns | fast, -0.5 | same to a tie at edge 145 (-2.3 mV) | 0 | 248 | 156560 |
+| 2 ns, corners every 0.2 ns | fast, -0.5 | parted during start-up | 15, up to 460 mV | 182 | 117675 |
+| Gear, 0.1 ns | fast, -0.5 | | 0 | 655 | 365201 |
+| Gear, 2 ns | fast, 0 | parted at edge 47 | 5, up to 207 mV | 182 | 117411 |
+| Gear, 1 ns | fast, 0 | same to a tie at edge 68 (0.0 mV) | 0 | 238 | 132129 |
+| Gear, 0.1 ns | fast, 0 | | 0 | 648 | 369024 |
+| Gear, 2 ns | fast, 0.5 | parted at edge 34 | 5, up to 306 mV | 188 | 115417 |
+| Gear, 1 ns | fast, 0.5 | same to a tie at edge 139 (-2.9 mV) | 0 | 211 | 126222 |
+| Gear, 0.1 ns | fast, 0.5 | | 0 | 635 | 364657 |
+| Gear, 2 ns | slow, 0.5 | same to a tie at edge 99 (+1.8 mV) | 0 | 158 | 111311 |
+| Gear, 1 ns | slow, 0.5 | same to a tie at edge 99 (+1.8 mV) | 0 | 204 | 127626 |
+| Gear, 0.5 ns | slow, 0.5 | same to a tie at edge 260 (+1.9 mV) | 0 | 239 | 152277 |
+| Gear, 0.1 ns | slow, 0.5 | | 0 | 654 | 373158 |
+
+The screen at typical and -0.5 of full scale over 130 cycles ranked the other candidates by their Newton iterations against Gear with 2 ns: a 1 ns limit 1.14, clock corners every 0.2 ns from the start of the edge to 1.2 ns 1.09, corners every 0.1 ns 1.23, a 0.5 ns limit 1.41, chgtol=1e-15 1.82, trtol=1 1.88, reltol=1e-4 2.10 and chgtol=1e-16 2.66. All of them made no wrong decision, except corners every 0.1 ns from 0.6 to 1.5 ns, which left the edge itself uncovered (7 wrong). Over the seven runs above, the 1 ns limit costs 13 to 16% more iterations than 2 ns.
+
+In private copies of the `wake` deck the 1 ns limit agreed with a 0.1 ns run decision by decision to the end at fast and to a tie at edge 93 at typical, while 2 ns made 7 and 2 wrong decisions. wake_us was 1.2207 us under every limit. In the `quantizer` bench, 2 ns, 1 ns and 0.5 ns made the same decisions as 0.1 ns once the bias had started, and gave the same hysteresis. Its delay_ns reads 0.527 ns at typical and 0.803 ns at slow with 1 ns, against 0.552 and 0.844 ns with 0.1 ns, because the crossings are interpolated between the steps.
+
+Note that the margin lies in the step across the gated clock's edge, 79 ps against the 91 ps of the shortest step that went wrong. A change to the clocking cell that moves that edge needs the comparison with a 0.1 ns run again.
+
+### Operating point and wake
 
 The operating point of the sleeping modulator converges only through ngspice's transient fallback, because the power-down leaves the OTAs' inner nodes floating. The bench starts from that state and every figure is taken after wake, but power-down devices that tie those nodes to a rail would give a clean sleep state.
 
-The `wake` bench raises enable after four sleeping cycles and runs 100 cycles. A clock period counts as valid when its mean supply current lies within 2% of the mean of the last ten periods, the mean common modes of both integrators lie within 10 mV of 0.9 V, and the integrators' reset is low for the whole period. The bit decided at the edge that opens the first period of the lasting valid run is delivered half a period later, and that time from enable is wake_us. Without the reset condition the bench read 0.68 to 0.88 us, before the integrators even start, because the supply current and the common modes settle during reset. With it, the bench reads 1.22 us at typical.
+The `wake` bench raises enable after four sleeping cycles (enable_time of four periods) with input_fraction 0.1 and runs 100 cycles. A clock period counts as valid when its mean supply current lies within 2% of the mean of the last ten periods, the mean common modes of both integrators lie within 10 mV of 0.9 V, and the integrators' reset is low for the whole period. The bit decided at the edge that opens the first period of the lasting valid run is delivered half a period later, and that time from enable is wake_us. Without the reset condition the bench read 0.68 to 0.88 us, before the integrators even start, because the supply current and the common modes settle during reset. With it, the bench reads 1.2207 us at every corner.
 
 ## CPU time
 
-CPU time of the runs at typical, from the run folders of the whole `signoff run` that `.ci/run` made on 8 cores (schematic):
+CPU time per run, from `signoff sim` of each bench at its rows' corners, two runs at a time on a machine shared with other runs (schematic, 1 ns step limit in the benches with the quantizer). Each figure includes the run's post script and its share of the kit's library loading.
 
 | Bench | One run | Runs in a whole sign-off | All runs |
 |---|---|---|---|
-| modulator | 150 to 172 s | 12 | 1847 s |
-| wake | 62 to 74 s | 4 | 264 s |
+| modulator | 148 s (12 runs at every corner and input), 164 s (typical and 6 mismatch samples) | 18 | about 2800 s |
+| wake | 62 s (4 runs) | 10 | about 620 s |
 | offset | 5 to 6 s | 12 | 62 s |
-| quantizer | 44 s | 1 | 44 s |
-| noise, integrator1_loops, integrator2_loops, bias_loop, bias_startup | 1 to 4 s | 4 each | 30 s |
+| quantizer | 48 s (4 runs) | 1 | 48 s |
+| integrator1_loops, integrator2_loops, bias_loop | 2 s (12 runs) | 4 each | 25 s |
+| noise, bias_startup | 1 to 4 s | 4 each | 20 s |
 
-That is about 37 CPU-minutes in all. The spec check took 6 minutes of wall time on 8 cores.
+The offset, noise and bias_startup figures are those of the last whole `signoff run`, which these changes leave alone. That is about 60 CPU-minutes in all, most of it in the modulator runs. Against a 2 ns limit, the 1 ns limit costs the modulator runs 13 to 16% more Newton iterations. The loop benches now write the return ratios of both injections, and their post script (`python3 -m kawa_tally.post`) combines them and reads the margins. It gives the same figures as the former ngspice arithmetic to the printed digits at every corner.
 
 ## Departures from the starting values
 
