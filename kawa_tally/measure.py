@@ -43,7 +43,7 @@ def ones_fraction(time, bit, edges, first, count, threshold):
 
 
 def wrong_decisions(time, bit, difference, edges, first, count, threshold, dead_band):
-    """Bits decided at rising edges first .. first+count-1 against the sign of the quantizer input.
+    """Number of bits decided at rising edges first .. first+count-1 against the sign of the quantizer input.
 
     A one decided while the difference lies below -dead_band, or a zero while
     it lies above dead_band, counts as wrong. The difference is read at the
