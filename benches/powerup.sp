@@ -28,6 +28,6 @@ powerup: conversion after a supply ramp with enable tied high
 .control
 save v(clk) v(enable) v(bit) v(xmod.reset) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)
 run
-write modulator.raw v(clk) v(enable) v(bit) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)
+write modulator.raw v(clk) v(enable) v(bit) v(xmod.reset) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)
 .endc
 .end

@@ -11,7 +11,7 @@ Vb vdd_b 0 {vdd}
 Vl vdd_l 0 {vdd}
 
 * drive clock and enable
-* Enable is low for the first 20 ns only, so that the reset counter starts from its cleared state.
+* Enable is low for the first 20 ns, so that the run starts from sleep.
 Vclk clk_src 0 PULSE(0 {vdd} {tedge} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 Rclk clk_src clk_in 100
 Ven enable_src 0 PWL(0 0 20n 0 20.5n {vdd} {tsleep} {vdd} {tsleep+0.5n} 0)

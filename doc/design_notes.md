@@ -190,7 +190,10 @@ The sleeping modulator (the modulator bench with enable and the clock held low, 
 | Parameter | Default | Meaning |
 |---|---|---|
 | input_fraction | 0.5 | DC input as a fraction of full scale |
-| enable_time | 1 ns | start of the enable edge, which rises in 0.5 ns |
+| enable_time | 1 ns | start of the enable edge |
+| enable_rise | 0.5 ns | rise time of enable |
+| supply_start, supply_ramp | 1, 1 ns | supply at time zero as a fraction of vdd, and the time it takes to reach vdd |
+| clock_stop, clock_restart | 1 s, 2 s | the clock is held low between these times, each placed in a low phase |
 | period | 1/20.48 MHz | clock period |
 
 The `modulator` bench starts from sleep, raises enable at cycle 0 and counts the bits decided at rising edges 32 to 287. Each bit is read at the next rising edge, half a period after the falling edge that retimed it. Over the same window the bench prints wrong_decisions, the number of bits whose sign disagrees with v2p - v2n at the edge that decided them by more than 55 mV. The dead band is five times the sigma of the quantizer's trip point, which was 11.0 mV over 30 mismatch samples at typical (mean 0.4 mV, extremes -16 and +22 mV) in runs made by hand of the quantizer with the bias and clocking cells of the `quantizer` bench on a ramp of 0.5 mV a cycle. The hysteresis, at most about 0.05 mV, adds nothing. The project rows `decisions` and `decisions_mismatch` hold wrong_decisions at zero on every run of the bench.
@@ -253,9 +256,11 @@ In private copies of the `wake` deck the 1 ns limit agreed with a 0.1 ns run dec
 
 Note that the margin lies in the step across the gated clock's edge, 79 ps against the 91 ps of the shortest step that went wrong. A change to the clocking cell that moves that edge needs the comparison with a 0.1 ns run again.
 
-### Operating point and wake
+### Power-up, wake and a late clock
 
-The operating point of the sleeping modulator converges only through ngspice's transient fallback, because the power-down leaves the OTAs' inner nodes floating. The bench starts from that state and every figure is taken after wake, but power-down devices that tie those nodes to a rail would give a clean sleep state.
+The `powerup` bench ramps the supply from 0 V in 0.5 us with enable rising along with it, from every node at 0 V, and counts the bits as the `modulator` bench does. Initial conditions on the storage nodes of the clocking cell's seven flip-flops force their power-up state: with released=1 every stage comes up set, so reset would stay low from the start, and with released=0 every stage comes up clear. In a private copy of the run at slow with its reset saved, reset sat at 0.19 V at 300 ns into the ramp with released=1 against 0.46 V with released=0, so the forcing takes hold, and in both cases the clear from bias-good had raised reset to the supply by 500 ns. Both cases then convert (ones 0.75 at typical and at slow, no wrong decision), held by the project rows `powerup_released`, `powerup_cleared` and `powerup_decisions`.
+
+The `wake` bench can hold its clock low from a quarter period after the third sleeping edge until clock_delay periods after enable (parameter clock_delay). The reset count then starts at the first edge after the restart, not at bias-good. With clock_delay = 20, which puts the first edge 1.0 us after enable, wake_us is 1.367 us at every corner, held by the project row `wake_late_clock`. The README therefore states that the clock must run within 1 us of enable.
 
 The `wake` bench raises enable after four sleeping cycles (enable_time of four periods) with input_fraction 0.1 and runs 100 cycles. A clock period counts as valid when its mean supply current lies within 2% of the mean of the last ten periods, the mean common modes of both integrators lie within 10 mV of 0.9 V, and the integrators' reset is low for the whole period. The bit decided at the edge that opens the first period of the lasting valid run is delivered half a period later, and that time from enable is wake_us. Without the reset condition the bench read 0.68 to 0.88 us, before the integrators even start, because the supply current and the common modes settle during reset. With it, the bench reads 1.2207 us at every corner.
 
