@@ -86,16 +86,16 @@ XM7 v2p vcn sinkp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=1
 XM8 v2n vcn sinkn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XM7
 
 * sinks, all from the CMFB
-XM11 sinkp cmg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 10 uA, twice XMc7
+XM11 sinkp cmg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 10 uA, four thirds of XMc7
 XM12 sinkn cmg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as XM11
 
 * output compensation
-XCcp v2p vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, 36 MHz crossover for 60 degrees at slow
-XCcn v2n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ as XCcp
+XCcp v2p vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8 $ 0.24 pF, 0.3 pF with the sense resistors' ends, 36 MHz crossover for 60 degrees at slow
+XCcn v2n vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8 $ as XCcp
 
 * CMFB sense
-XRsp v2p sense vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 MOhm, light load on v2
-XRsn v2n sense vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ as XRsp
+XRsp v2p sense vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm, with the DC sense the load of one 1 MOhm pair
+XRsn v2n sense vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ as XRsp
 XCsp v2p sense sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, cancels the sense pole
 XCsn v2n sense sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as XCsp
 
@@ -107,8 +107,25 @@ XMc4 cmdv cmdv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 p
 XMc5 cmo cmds vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1:1 copy of the sense side
 
 * CMFB output diode
-XMc6 cmo vcn cmx vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ gives XMc7 the sinks' drain voltage
-XMc7 cmx cmo vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
+XMc6 cmo vcn cmx vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ gives XMc7 the sinks' drain voltage
+XMc7 cmx cmo vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 7.5 uA, XMc5 and the DC trim
+
+* DC sense
+* No bypass capacitors, as in integrator1.
+XRdcp v2p dcsense vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm, light load on v2, pole near 0.8 MHz
+XRdcn v2n dcsense vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ as XRdcp
+
+* DC amplifier
+* The slow trim loop of integrator1 at half its current. XMdchold holds the trim
+* at 2.5 uA while reset is high.
+XMdc1 dcmirror vcm dctail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ weak inversion, 32 um2 for 0.6 mV of offset
+XMdc2 dcout dcsense dctail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ as XMdc1
+XMdc3 dcmirror dcmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ density of integrator1's loads
+XMdc4 dcout dcmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMdc3
+XMdc5 dctail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA, one unit
+XMdc6 cmo dcout vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA, a copy of a load, trims 2 uA per sink within 4.8 mV
+XMdchold dcout reset dcmirror vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ almost no voltage across it when off
+XCdc dcout vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, crossover near 0.8 MHz
 
 * DAC2 reference
 XMd1 idac idac vss vss sky130_fd_pr__nfet_01v8 w=19 l=4 nf=19 ad=2.9 as=2.9 pd=25.8 ps=25.8 $ 19 units, each carries idac/19
@@ -160,6 +177,9 @@ XMtie_cmtail cmtail enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 XMtie_pbx pbx enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtie_vcpx vcpx enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtie_sdp sdp enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtie_dctail dctail enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtie_dcmirror dcmirror enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtie_dcout dcout enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads
 Cw_vgp vgp vss 30f
@@ -170,6 +190,7 @@ Cw_foldp foldp vss 5f
 Cw_foldn foldn vss 5f
 Cw_cmg cmg vss 5f
 Cw_sense sense vss 5f
+Cw_dcsense dcsense vss 5f
 
 * wiring and the C2 bottom plates, met3 at 12.4 aF/um2 over 830 um2
 Cw_fbp fbp vss 20f
