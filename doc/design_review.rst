@@ -135,9 +135,9 @@ that part.
      - The step control of every bench with the quantizer in it was chosen
        against a 0.1 ns run, decision by decision (design notes, whole
        modulator).
-     - ``modulator`` prints wrong_decisions, held at 0 by a row of the
-       project's own configuration wherever the bench runs; known-answer
-       tests of the count
+     - ``modulator`` and ``powerup`` print wrong_decisions, held at 0 by the
+       project's rows decisions, decisions_mismatch and powerup_decisions on
+       every run; known-answer tests of the count
    * - 16
      - At a power-up with enable already high the sequencing flip-flops were
        cleared only by enable low, so reset could stay low for good and leave
@@ -166,10 +166,14 @@ that part.
        error, against the wake row's 10 mV window. Three of six seeded wake
        samples never became valid.
      - serious, wake under mismatch
-     - The bias OTA, its mirrors and the VCM ratio were sized for a sigma of
-       3 mV or less with the loop kept at 55 degrees or more.
-     - ``wake`` with 6 samples (locked row wake_mismatch); the 30-sample run
-       of ``bias_loop`` in the design notes
+     - The bias OTA, its mirrors and the VCM ratio were sized for a VCM
+       sigma of 1.6 mV with the loop kept at 55 degrees or more. The
+       integrators' own current-mode CMFB then left 5.9 and 9.1 mV of
+       common-mode sigma, so each gained a slow, high-gain trim around it,
+       which brings both to about 2 mV.
+     - ``wake`` with 6 samples (locked row wake_mismatch); the 30-sample runs
+       of ``bias_loop``, ``integrator1_loops`` and ``integrator2_loops`` in
+       the design notes
    * - 19
      - The reset interval was counted from the first clock edge after enable,
        so a clock that restarted 0.78 us after enable broke the 2 us wake
