@@ -242,6 +242,27 @@ With enable low every bias current is off, and each cell ties the nodes that wou
 
 The sleeping modulator (the modulator bench with enable and the clock held low, in a private copy) was solved at gmin 1e-12 and 1e-9 at every corner. It converges without gmin stepping, source stepping or the transient fallback, and every node agrees within 10 mV between the two runs except two that a conducting device holds only in weak inversion: the inner node of the SR latch's NAND stack (150 to 205 mV apart) and, at slow and slow_hot, the DAC2 switch node of integrator2 (143 mV and 34 mV), whose switch sees a gate drive below its threshold when the input sits at 1.15 V. Both sit between rails and neither feeds an analog state at wake. The supply current of that operating point is 4.9 nA at typical, 0.4 nA at slow, 14 nA at slow_hot and 0.92 uA at fast, where the leakage of the standard-threshold logic dominates. The `wake` bench prints the sleep current from a transient at every corner.
 
+## Crossed corners
+
+The locked corners pull process, supply, temperature and passives the same way. Each block's shortest benches were also run where they pull against each other, with `signoff run signoff/crossed.toml`, whose corners and rows are the project's own and which `make test` runs after the main sign-off. The limits are those that the specification sets at the locked corners, with VCM held to the 5 mV of the common-mode budget.
+
+| Figure | tt 1.62 V 27 C | tt 1.98 V 27 C | ff 1.98 V -40 C | ff 1.62 V 85 C | ss 1.62 V -40 C, passives low | ff 1.98 V 85 C, passives high | Limit |
+|---|---|---|---|---|---|---|---|
+| bias pm_deg | 64.6 | 62.7 | 56.7 | 64.4 | 59.7 | 66.1 | at least 55 |
+| bias vcm_v | 0.9000 | 0.9000 | 0.9000 | 0.9000 | 0.8999 | 0.9000 | 0.895 to 0.905 |
+| bias start_us | 0.48 | 0.40 | 0.40 | 0.35 | 0.53 | 0.40 | at most 2 |
+| integrator1 pm_diff_deg | 80.1 | 80.2 | 79.4 | 78.7 | 79.5 | 81.1 | at least 55 |
+| integrator1 pm_cm_deg | 74.5 | 73.8 | 69.3 | 73.5 | 72.3 | 76.5 | at least 55 |
+| integrator2 pm_diff_deg | 65.1 | 64.7 | 61.0 | 68.0 | 61.4 | 68.2 | at least 55 |
+| integrator2 pm_cm_deg | 87.6 | 86.8 | 84.6 | 86.6 | 86.1 | 88.0 | at least 55 |
+| dac1_error_pct | +0.15 | +0.12 | +0.05 | +0.41 | -0.26 | +0.29 | -0.5 to 0.5 |
+| noise_uvrms | 40.0 | 39.8 | 33.1 | 41.4 | 32.8 | 46.2 | at most 60 |
+| quantizer delay_ns | 0.70 | 0.50 | 0.40 | 0.62 | 0.83 | 0.44 | at most 5 |
+| sequencing reset_edges | 7 | 7 | 7 | 7 | 7 | 7 | 7 to 8 |
+| sequencing powerup_reset_min | 0.999 | 0.998 | 0.998 | 0.999 | 0.997 | 0.999 | at least 0.9 |
+
+No block failed or missed a row at a crossed corner on the circuits as they are now. The narrowest margins are the bias loop's 56.7 degrees at ff, 1.98 V and -40 C, where the fast cold devices raise the loop's crossover, and DAC1's +0.41% at ff, 1.62 V and 85 C, where the copies of the bias cell have the least headroom.
+
 ## Whole modulator
 
 `circuits/modulator.sp` only joins the five cells: every break pair (v1p and fbp, cmo and cmg, bo and bg) is one net there. The `modulator` and `wake` benches share their set-up in `benches/modulator_setup.sp`, which feeds the input through 100 Ohm and 1 pF per side, vref through 1 kOhm and the clock through 50 Ohm with 0.5 ns edges, and loads bit with a sky130_fd_sc_hd__inv_1. Its parameters are set again after the include by a bench that needs other values:
