@@ -261,7 +261,7 @@ The locked corners pull process, supply, temperature and passives the same way. 
 | sequencing reset_edges | 7 | 7 | 7 | 7 | 7 | 7 | 7 to 8 |
 | sequencing powerup_reset_min | 0.999 | 0.998 | 0.998 | 0.999 | 0.997 | 0.999 | at least 0.9 |
 
-No block failed or missed a row at a crossed corner on the circuits as they are now. The narrowest margins are the bias loop's 56.7 degrees at ff, 1.98 V and -40 C, where the fast cold devices raise the loop's crossover, and DAC1's +0.41% at ff, 1.62 V and 85 C, where the copies of the bias cell have the least headroom.
+No block failed or missed a row at a crossed corner on the circuits as they are now. The narrowest margins are the bias loop's 56.7 degrees at ff, 1.98 V and -40 C, where its crossover rises to 3.4 MHz against 1.6 to 1.9 MHz at the other crossed corners, and DAC1's +0.41% at ff, 1.62 V and 85 C.
 
 ## Whole modulator
 
