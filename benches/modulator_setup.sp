@@ -37,5 +37,8 @@ ren enable_src enable 50
 * Device under test
 xmod inp inn vref clk enable bit vdd 0 modulator
 
+* Mark a mismatch run in the raw file, for the dead band of the decision check
+vmismatch mismatch 0 {MC_MM_SWITCH}
+
 * Next stage on bit
 xload bit 0 0 vddl vddl bit_load sky130_fd_sc_hd__inv_1

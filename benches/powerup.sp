@@ -20,14 +20,14 @@ powerup: conversion after a supply ramp with enable tied high
 .ic v(xmod.xclocking.xcount6.a_1108_47#)={0.3*released} v(xmod.xclocking.xcount6.a_1283_21#)={0.3*(1-released)} v(xmod.xclocking.xcount6.a_761_289#)={0.3*released} v(xmod.xclocking.xcount6.a_543_47#)={0.3*(1-released)}
 .ic v(xmod.xclocking.xdone.a_1108_47#)={0.3*released} v(xmod.xclocking.xdone.a_1283_21#)={0.3*(1-released)} v(xmod.xclocking.xdone.a_761_289#)={0.3*released} v(xmod.xclocking.xdone.a_543_47#)={0.3*(1-released)}
 
-.tran 1n {296.5*period} uic
-* Use Gear integration and a 1 ns step limit. The StrongARM can settle the wrong way when one
-* step of 0.1 ns or more spans the gated clock's edge, and a 2 ns limit allows such steps.
+.tran 0.5n {296.5*period} uic
+* Use Gear integration and a 0.5 ns step limit. The StrongARM can settle the wrong way inside
+* one long step across the gated clock's edge, which a 1 ns limit still allowed at fast.
 .option method=gear
 
 .control
-save v(clk) v(enable) v(bit) v(xmod.reset) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)
+save v(mismatch) v(clk) v(enable) v(bit) v(xmod.reset) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)
 run
-write modulator.raw v(clk) v(enable) v(bit) v(xmod.reset) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)
+write modulator.raw v(mismatch) v(clk) v(enable) v(bit) v(xmod.reset) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)
 .endc
 .end

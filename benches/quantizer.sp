@@ -57,7 +57,7 @@ Xout bit 0 0 vdd_l vdd_l bit_out sky130_fd_sc_hd__inv_1
 * the wrong way.
 .option method=gear
 .save v(clk_in) v(xq.srq) v(bit) v(bit_b) v(ramp) v(reset) i(vq) i(vc)
-.tran 1n {tsleep+10*tclk}
+.tran 0.5n {tsleep+10*tclk}
 
 * measure the delay over four edges of each sign
 .meas tran edge36 trig v(clk_in) val={vdd/2} rise=1 td={tedge+36*tclk-2n} targ v(xq.srq) val={vdd/2} cross=1 td={tedge+36*tclk-2n}

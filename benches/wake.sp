@@ -11,9 +11,9 @@ wake: enable to the first valid bit
 .param clock_stop={clock_delay > 0 ? 3.25*period : 1}
 .param clock_restart={clock_delay > 0 ? (4 + clock_delay)*period + period/4 : 2}
 
-.tran 1n {104.5*period}
-* Use Gear integration and a 1 ns step limit. The StrongARM can settle the wrong way when one
-* step of 0.1 ns or more spans the gated clock's edge, and a 2 ns limit allows such steps.
+.tran 0.5n {104.5*period}
+* Use Gear integration and a 0.5 ns step limit. The StrongARM can settle the wrong way inside
+* one long step across the gated clock's edge, which a 1 ns limit still allowed at fast.
 .option method=gear
 
 .control

@@ -12,7 +12,8 @@ FIRST_CYCLE = 32
 CYCLES = 256
 COMMON_MODE = 0.9
 FINAL_CYCLES = 10
-DEAD_BAND = 0.055  # five sigma of the quantizer's trip point over 30 mismatch samples (11.0 mV), hysteresis below 0.05 mV
+DEAD_BAND_MISMATCH = 0.055  # five sigma of the quantizer's trip point over 30 mismatch samples (11.0 mV), hysteresis below 0.05 mV
+DEAD_BAND = 0.005  # without mismatch the trip point lies within 0.03 mV of zero, and v2 moves below 1 mV before the decision
 
 
 def run_folder():
@@ -29,17 +30,28 @@ def supply():
     return float(value)
 
 
+def dead_band(flag):
+    """Dead band of the decision check, from the run's mismatch switch (0 or 1 on every point)."""
+    flag = np.asarray(flag, dtype=float)
+    if np.all(flag == 1):
+        return DEAD_BAND_MISMATCH
+    if np.all(flag == 0):
+        return DEAD_BAND
+    raise measure.MeasureError("the mismatch switch is neither 0 nor 1 throughout the run")
+
+
 def modulator(folder, vdd):
     """Fraction of ones over cycles 32 to 287, with the decisions against v2, the power and the swing there."""
     nodes = ["v(xmod.v1p)", "v(xmod.v1n)", "v(xmod.v2p)", "v(xmod.v2n)"]
-    time, traces = raw.read(folder / "modulator.raw", ["v(clk)", "v(enable)", "v(bit)", "i(vsup)", *nodes])
+    time, traces = raw.read(folder / "modulator.raw", ["v(clk)", "v(enable)", "v(bit)", "i(vsup)", "v(mismatch)", *nodes])
     enable = measure.rising_edges(time, traces["v(enable)"], vdd / 2)[0]
     edges = measure.rising_edges(time, traces["v(clk)"], vdd / 2)
     edges = edges[edges > enable]
     raw.figure("ones", measure.ones_fraction(time, traces["v(bit)"], edges, FIRST_CYCLE, CYCLES, vdd / 2))
     difference = traces["v(xmod.v2p)"] - traces["v(xmod.v2n)"]
     raw.figure("wrong_decisions", measure.wrong_decisions(time, traces["v(bit)"], difference, edges,
-                                                          FIRST_CYCLE, CYCLES, vdd / 2, DEAD_BAND))
+                                                          FIRST_CYCLE, CYCLES, vdd / 2,
+                                                          dead_band(traces["v(mismatch)"])))
     window = edges[FIRST_CYCLE:FIRST_CYCLE + CYCLES + 1]
     current = measure.cycle_means(time, -traces["i(vsup)"], window).mean()
     raw.figure("power_mw", current * vdd * 1e3)

@@ -451,3 +451,19 @@ def test_bench_script_fails_without_its_run(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert post.main(["modulator"]) == 1
     assert "no such raw file" in capsys.readouterr().out
+
+
+# Dead band of the decision check
+
+def test_dead_band_follows_the_mismatch_switch():
+    from kawa_tally import post
+    assert post.dead_band(np.zeros(50)) == pytest.approx(0.005)
+    assert post.dead_band(np.ones(50)) == pytest.approx(0.055)
+
+
+def test_dead_band_rejects_a_garbled_switch():
+    from kawa_tally import post
+    with pytest.raises(measure.MeasureError):
+        post.dead_band(np.full(50, 0.5))
+    with pytest.raises(measure.MeasureError):
+        post.dead_band(np.concatenate([np.zeros(25), np.ones(25)]))

@@ -276,7 +276,7 @@ No block failed or missed a row at a crossed corner on the circuits as they are 
 | clock_stop, clock_restart | 1 s, 2 s | the clock is held low between these times, each placed in a low phase |
 | period | 1/20.48 MHz | clock period |
 
-The `modulator` bench starts from sleep, raises enable at cycle 0 and counts the bits decided at rising edges 32 to 287. Each bit is read at the next rising edge, half a period after the falling edge that retimed it. Over the same window the bench prints wrong_decisions, the number of bits whose sign disagrees with v2p - v2n at the edge that decided them by more than 55 mV. The dead band is five times the sigma of the quantizer's trip point, which was 11.0 mV over 30 mismatch samples at typical (mean 0.4 mV, extremes -16 and +22 mV) in runs made by hand of the quantizer with the bias and clocking cells of the `quantizer` bench on a ramp of 0.5 mV a cycle. The hysteresis, at most about 0.05 mV, adds nothing. The project rows `decisions` and `decisions_mismatch` hold wrong_decisions at zero on every run of the bench.
+The `modulator` bench starts from sleep, raises enable at cycle 0 and counts the bits decided at rising edges 32 to 287. Each bit is read at the next rising edge, half a period after the falling edge that retimed it. Over the same window the bench prints wrong_decisions, the number of bits whose sign disagrees with v2p - v2n at the edge that decided them by more than 55 mV. The dead band is five times the sigma of the quantizer's trip point, which was 11.0 mV over 30 mismatch samples at typical (mean 0.4 mV, extremes -16 and +22 mV) in runs made by hand of the quantizer with the bias and clocking cells of the `quantizer` bench on a ramp of 0.5 mV a cycle. The hysteresis, at most about 0.05 mV, adds nothing. In a run without mismatch the dead band is 5 mV instead, as the failures below explain. The project rows `decisions` and `decisions_mismatch` hold wrong_decisions at zero on every run of the bench.
 
 | `modulator` run | ones | wrong_decisions | v1_peak_v | v2_peak_v | power_mw |
 |---|---|---|---|---|---|
@@ -298,7 +298,9 @@ The peaks are the larger deviation of either side from 0.9 V over the counted wi
 
 ### Failures and fixes
 
-- The benches made decisions against the sign of v2, because of the step control. At typical and -0.5 of full scale under Gear with a 2 ns limit, the bit decided at edge 110 came out one against -225 mV at the quantizer, and the burst of zeros that followed took v2 to 0.39 V per side. At fast the same runs reached 0.40 V. Every wrong decision came with one time step of 91 to 250 ps across the rising edge of the gated clock, inside which the StrongARM settled the wrong way. A 1 ns limit keeps that step at 79 ps or less in every run below and made no wrong decision, so the `modulator`, `wake` and `quantizer` benches run Gear with a 1 ns limit. The v2 peaks of 0.39 and 0.40 V were numerical, not a weakness of the loop.
+- The benches made decisions against the sign of v2, because of the step control. At typical and -0.5 of full scale under Gear with a 2 ns limit, the bit decided at edge 110 came out one against -225 mV at the quantizer, and the burst of zeros that followed took v2 to 0.39 V per side. At fast the same runs reached 0.40 V. Every wrong decision came with one time step of 91 to 250 ps across the rising edge of the gated clock, inside which the StrongARM settled the wrong way. A 1 ns limit kept that step at 79 ps or less in every run below and made no wrong decision. The v2 peaks of 0.39 and 0.40 V were numerical, not a weakness of the loop.
+- With the synchronous sequencer, the continuous DAC1 reference and the common-mode trim in place, the 1 ns limit went wrong again at fast and -0.5 of full scale (private copies of the `modulator` run with v(xmod.qclk) saved). The bit decided at edge 29 came out one against -30 mV, where a 0.1 ns run decided zero, although the step across the gated edge was only 68 ps. The length of that step is therefore no safe criterion. Under a 0.5 ns limit the same run agreed with the 0.1 ns run to a tie at edge 78 (-2.2 mV), and at typical and -0.5 its longest step across the gated edge was 76 ps with no decision against v2 beyond 5 mV. The `modulator`, `powerup`, `wake` and `quantizer` benches run Gear with a 0.5 ns limit.
+- The 55 mV dead band that the decisions row needs under mismatch hid that error in a run without mismatch. The benches now write the kit's mismatch switch into the raw file, and the check uses 5 mV in a run without mismatch, where the quantizer's trip point lies within 0.03 mV of zero (`quantizer`) and v2 moves by less than 1 mV between the clock edge and the decision.
 - Breakpoints on the clock source (extra corners on its edge and after it) were cheaper than a 1 ns limit at typical, but steps as long as the spacing of the corners still spanned the gated clock's edge at fast, where it comes 0.1 ns after the clock's midpoint against 0.3 ns at slow, and made 15 wrong decisions.
 
 The candidates were compared with runs of the same deck under a 0.1 ns limit, decision by decision from edge 16 (the quantizer is still being biased before that), and each decision was checked against the sign of the run's own v2 beyond 5 mV. A 0.1 ns run and a candidate part for good at the first near tie, where both inputs lie within a few millivolts and the integration error of a few millivolts decides, so the count against the 0.1 ns run stops there. At typical and zero input every candidate took the mirror image of the 0.1 ns run from a tie during start-up, and was compared with that image. The runs were private copies of the `modulator` deck with 290 cycles (130 cycles for the screen at typical). CPU times were taken on a machine shared with other runs, so they vary by about 20% from run to run, and the Newton iterations give the cost more steadily.
@@ -334,7 +336,7 @@ The screen at typical and -0.5 of full scale over 130 cycles ranked the other ca
 
 In private copies of the `wake` deck the 1 ns limit agreed with a 0.1 ns run decision by decision to the end at fast and to a tie at edge 93 at typical, while 2 ns made 7 and 2 wrong decisions. wake_us was 1.2207 us under every limit. In the `quantizer` bench, 2 ns, 1 ns and 0.5 ns made the same decisions as 0.1 ns once the bias had started, and gave the same hysteresis. Its delay_ns reads 0.527 ns at typical and 0.803 ns at slow with 1 ns, against 0.552 and 0.844 ns with 0.1 ns, because the crossings are interpolated between the steps.
 
-Note that the margin lies in the step across the gated clock's edge, 79 ps against the 91 ps of the shortest step that went wrong. A change to the clocking cell that moves that edge needs the comparison with a 0.1 ns run again.
+Note that the length of the step across the gated clock's edge is no safe criterion, because a 68 ps step went wrong at fast once the circuit had changed. A change to the clocking, quantizer or integrator cells needs the comparison with a 0.1 ns run again.
 
 ### Power-up, wake and a late clock
 
