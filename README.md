@@ -71,7 +71,7 @@ Run the whole modulator at the typical corner (add `CORNER=slow` for another cor
 
     make sim
 
-Run the measurement tests and the whole sign-off:
+Run the measurement tests and the whole sign-off, first of `signoff/kawa_tally.toml` (the specification's rows at the locked corners) and then of `signoff/crossed.toml` (each block's shortest benches at corners where process, supply, temperature and passives pull against each other):
 
     make test
 
@@ -83,7 +83,7 @@ Run the measurement tests and the whole sign-off:
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block, and the top level `modulator.sp` |
 | benches/ | plain ngspice testbenches, one per figure group |
-| kawa_tally/ | the measurements that the benches' post scripts call (fraction of ones, SNDR, wake time) |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| kawa_tally/ | the measurements that the benches' post scripts call (fraction of ones, decisions against the quantizer input, SNDR, wake time, loop margins) |
+| signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | tests/ | pytest cases of the measurements, and the planted faults |
 | doc/ | design notes and the design review |
