@@ -125,12 +125,12 @@ The `dac1` bench holds the bit high and balances DAC1 with a differential DC inp
 
 | Corner | dac1_error_pct | sink | source | dac1_drift_pct_10k | noise_uvrms |
 |---|---|---|---|---|---|
-| typical | +0.10 | +0.10 | +0.10 | +0.017 | 39.3 |
-| slow | -0.19 | -0.07 | -0.31 | +0.049 | 36.5 |
-| slow_hot | +0.24 | +0.28 | +0.20 | +0.028 | 45.7 |
-| fast | +0.26 | +0.18 | +0.33 | +0.020 | 40.6 |
+| typical | +0.10 | +0.10 | +0.10 | +0.017 | 39.8 |
+| slow | -0.19 | -0.07 | -0.31 | +0.049 | 37.0 |
+| slow_hot | +0.24 | +0.28 | +0.20 | +0.028 | 46.2 |
+| fast | +0.26 | +0.18 | +0.33 | +0.020 | 41.1 |
 
-The figures come from `dac1` and `noise` at each corner. The noise bench sees the DAC1 reference as it is during conversion. With an ideal noiseless ibd1 in a private copy of the noise deck, the integrator's own share is 34.4 uV at typical, 32.7 at slow, 39.7 at slow_hot and 35.2 at fast. The largest single part is the thermal noise of the diode's three degeneration units (about 18 uV at typical), which reaches the sink and the source alike and lands on the input doubled.
+The figures come from the `dac1` and `noise` runs of the whole `signoff run` of 2026-12-21 07:17 UTC, with the common-mode trim in place. The noise bench sees the DAC1 reference as it is during conversion. With an ideal noiseless ibd1 in a private copy of the noise deck, the integrator's own share is 34.4 uV at typical, 32.7 at slow, 39.7 at slow_hot and 35.2 at fast. The largest single part is the thermal noise of the diode's three degeneration units (about 18 uV at typical), which reaches the sink and the source alike and lands on the input doubled.
 
 ### Failures and fixes of the DAC1 reference
 
@@ -172,9 +172,12 @@ The preamp is an lvt pair (W=4 L=0.25) with 20 kOhm loads and a 28.5 uA tail, wi
 
 | Figure (`quantizer`) | typical | slow | slow_hot | fast |
 |---|---|---|---|---|
-| delay_ns | 0.562 | 0.808 | 0.825 | 0.393 |
-| hysteresis_mv (upper bound) | 0.052 | 0.053 | 0.053 | 0.051 |
-| quantizer supply (uA) | 32.6 | 28.9 | 28.2 | 37.7 |
+| delay_ns | 0.589 | 0.834 | 0.872 | 0.445 |
+| hysteresis_mv (upper bound) | 0.052 | 0.053 | 0.053 | 0.052 |
+| quantizer supply (uA) | 32.8 | 29.0 | 28.4 | 38.0 |
+| clocking supply (uA) | 3.12 | 2.63 | 2.73 | 4.00 |
+
+The figures come from `quantizer` at each corner with the 0.5 ns step limit of the benches with the quantizer.
 
 The hysteresis is an upper bound set by the ramp's step of 50 uV a cycle. The flips occurred at +26 and -26 uV. Falling clock edge to bit takes 0.85 to 0.90 ns at slow, within the 1 ns of the excess-delay budget.
 
@@ -280,21 +283,23 @@ The `modulator` bench starts from sleep, raises enable at cycle 0 and counts the
 
 | `modulator` run | ones | wrong_decisions | v1_peak_v | v2_peak_v | power_mw |
 |---|---|---|---|---|---|
-| typical, -0.5 | 0.250 | 0 | 0.134 | 0.094 | 0.854 |
-| typical, 0 | 0.504 | 0 | 0.091 | 0.074 | 0.856 |
-| typical, 0.5 | 0.746 | 0 | 0.133 | 0.090 | 0.854 |
-| slow, -0.5 | 0.242 | 0 | 0.102 | 0.070 | 0.696 |
-| slow, 0 | 0.500 | 0 | 0.066 | 0.054 | 0.697 |
-| slow, 0.5 | 0.758 | 0 | 0.097 | 0.066 | 0.696 |
-| slow_hot, -0.5 | 0.250 | 0 | 0.099 | 0.062 | 0.658 |
-| slow_hot, 0 | 0.500 | 0 | 0.065 | 0.048 | 0.659 |
-| slow_hot, 0.5 | 0.750 | 0 | 0.095 | 0.060 | 0.658 |
-| fast, -0.5 | 0.254 | 0 | 0.210 | 0.193 | 1.064 |
-| fast, 0 | 0.500 | 0 | 0.113 | 0.105 | 1.064 |
-| fast, 0.5 | 0.750 | 0 | 0.211 | 0.204 | 1.063 |
-| typical, 0.5, 6 mismatch samples | 0.746 to 0.754 | 0 | 0.128 to 0.156 | 0.091 to 0.113 | 0.824 to 0.864 |
+| typical, -0.5 | 0.250 | 0 | 0.137 | 0.093 | 1.144 |
+| typical, 0 | 0.500 | 0 | 0.092 | 0.076 | 1.145 |
+| typical, 0.5 | 0.750 | 0 | 0.131 | 0.090 | 1.144 |
+| slow, -0.5 | 0.250 | 0 | 0.100 | 0.069 | 0.929 |
+| slow, 0 | 0.496 | 0 | 0.067 | 0.055 | 0.930 |
+| slow, 0.5 | 0.750 | 0 | 0.099 | 0.068 | 0.929 |
+| slow_hot, -0.5 | 0.250 | 0 | 0.098 | 0.062 | 0.882 |
+| slow_hot, 0 | 0.496 | 0 | 0.064 | 0.048 | 0.884 |
+| slow_hot, 0.5 | 0.746 | 0 | 0.099 | 0.062 | 0.882 |
+| fast, -0.5 | 0.254 | 0 | 0.205 | 0.188 | 1.432 |
+| fast, 0 | 0.500 | 0 | 0.112 | 0.105 | 1.433 |
+| fast, 0.5 | 0.750 | 0 | 0.224 | 0.235 | 1.432 |
+| typical, 0.5, 6 mismatch samples | 0.746 to 0.750 | 0 | 0.134 to 0.150 | 0.094 to 0.104 | 1.126 to 1.158 |
 
-The peaks are the larger deviation of either side from 0.9 V over the counted window. Every figure of the swing rows now lies within 0.25 V, the largest being 0.211 V for v1 and 0.204 V for v2 at fast and half of full scale.
+The figures come from the whole `signoff run` of 2026-12-21 07:17 UTC (0.5 ns step limit).
+
+The peaks are the larger deviation of either side from 0.9 V over the counted window. Every figure of the swing rows lies within 0.25 V, the largest being 0.224 V for v1 and 0.235 V for v2 at fast and half of full scale.
 
 ### Failures and fixes
 
@@ -344,22 +349,24 @@ The `powerup` bench ramps the supply from 0 V in 0.5 us with enable rising along
 
 The `wake` bench can hold its clock low from a quarter period after the third sleeping edge until clock_delay periods after enable (parameter clock_delay). The reset count then starts at the first edge after the restart, not at bias-good. With clock_delay = 20, which puts the first edge 1.0 us after enable, wake_us is 1.367 us at every corner, held by the project row `wake_late_clock`. The README therefore states that the clock must run within 1 us of enable.
 
-The `wake` bench raises enable after four sleeping cycles (enable_time of four periods) with input_fraction 0.1 and runs 100 cycles. A clock period counts as valid when its mean supply current lies within 2% of the mean of the last ten periods, the mean common modes of both integrators lie within 10 mV of 0.9 V, and the integrators' reset is low for the whole period. The bit decided at the edge that opens the first period of the lasting valid run is delivered half a period later, and that time from enable is wake_us. Without the reset condition the bench read 0.68 to 0.88 us, before the integrators even start, because the supply current and the common modes settle during reset. With it, the bench reads 1.2207 us at every corner.
+The `wake` bench raises enable after four sleeping cycles (enable_time of four periods) with input_fraction 0.1 and runs 100 cycles. A clock period counts as valid when its mean supply current lies within 2% of the mean of the last ten periods, the mean common modes of both integrators lie within 10 mV of 0.9 V, and the integrators' reset is low for the whole period. The bit decided at the edge that opens the first period of the lasting valid run is delivered half a period later, and that time from enable is wake_us. Without the reset condition the bench read 0.68 to 0.88 us, before the integrators even start, because the supply current and the common modes settle during reset. With it, the bench reads 0.928 us at typical, 1.025 us at slow, 1.074 us at slow_hot and 0.830 us at fast, and 0.928 to 0.977 us over the six mismatch samples at typical (the same run). The sleep current before enable, with the clock running, is 0.18 uA at typical, 0.11 uA at slow, 0.14 uA at slow_hot and 1.23 uA at fast.
 
 ## CPU time
 
-CPU time per run, from `signoff sim` of each bench at its rows' corners, two runs at a time on a machine shared with other runs (schematic, 1 ns step limit in the benches with the quantizer). Each figure includes the run's post script and its share of the kit's library loading.
+Time per run in the whole `signoff run signoff/kawa_tally.toml` of 2026-12-21 07:17 UTC, on 8 cores with one ngspice thread a run, taken from each run folder as the time from the run's command to the end of its log. With no more runs than cores, that is the run's CPU time.
 
-| Bench | One run | Runs in a whole sign-off | All runs |
+| Bench | Runs | One run | All runs |
 |---|---|---|---|
-| modulator | 148 s (12 runs at every corner and input), 164 s (typical and 6 mismatch samples) | 18 | about 2800 s |
-| wake | 62 s (4 runs) | 10 | about 620 s |
-| offset | 5 to 6 s | 12 | 62 s |
-| quantizer | 48 s (4 runs) | 1 | 48 s |
-| integrator1_loops, integrator2_loops, bias_loop | 2 s (12 runs) | 4 each | 25 s |
-| noise, bias_startup | 1 to 4 s | 4 each | 20 s |
+| modulator | 18 | 298 to 365 s | 5964 s |
+| powerup | 4 | 316 to 334 s | 1308 s |
+| wake | 14 | 101 to 130 s | 1589 s |
+| sequencing | 10 | 34 to 43 s | 389 s |
+| offset | 12 | 8 to 9 s | 98 s |
+| dac1 | 4 | 7 to 27 s | 50 s |
+| quantizer | 1 | 48 s | 48 s |
+| integrator1_loops, integrator2_loops, noise, bias_loop, bias_startup | 4 each | 1 to 13 s | 59 s |
 
-The offset, noise and bias_startup figures are those of the last whole `signoff run`, which these changes leave alone. That is about 60 CPU-minutes in all, most of it in the modulator runs. Against a 2 ns limit, the 1 ns limit costs the modulator runs 13 to 16% more Newton iterations. The loop benches now write the return ratios of both injections, and their post script (`python3 -m kawa_tally.post`) combines them and reads the margins. It gives the same figures as the former ngspice arithmetic to the printed digits at every corner.
+That is 158 CPU-minutes, and the run took 22 minutes of wall time (1309 s in its spec check, 15 s for the planted fault). `signoff run signoff/crossed.toml` adds about 13 CPU-minutes and 2.3 minutes of wall time. The 0.5 ns step limit costs the modulator runs about twice the time of the 2 ns limit of the first runs. The loop benches write the return ratios of both injections, and their post script (`python3 -m kawa_tally.post`) combines them and reads the margins, with the same figures as the former ngspice arithmetic to the printed digits at every corner.
 
 ## Departures from the starting values
 
