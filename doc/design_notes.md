@@ -308,7 +308,7 @@ The peaks are the larger deviation of either side from 0.9 V over the counted wi
 - The 55 mV dead band that the decisions row needs under mismatch hid that error in a run without mismatch. The benches now write the kit's mismatch switch into the raw file, and the check uses 5 mV in a run without mismatch, where the quantizer's trip point lies within 0.03 mV of zero (`quantizer`) and v2 moves by less than 1 mV between the clock edge and the decision.
 - Breakpoints on the clock source (extra corners on its edge and after it) were cheaper than a 1 ns limit at typical, but steps as long as the spacing of the corners still spanned the gated clock's edge at fast, where it comes 0.1 ns after the clock's midpoint against 0.3 ns at slow, and made 15 wrong decisions.
 
-The candidates were compared with runs of the same deck under a 0.1 ns limit, decision by decision from edge 16 (the quantizer is still being biased before that), and each decision was checked against the sign of the run's own v2 beyond 5 mV. A 0.1 ns run and a candidate part for good at the first near tie, where both inputs lie within a few millivolts and the integration error of a few millivolts decides, so the count against the 0.1 ns run stops there. At typical and zero input every candidate took the mirror image of the 0.1 ns run from a tie during start-up, and was compared with that image. The runs were private copies of the `modulator` deck with 290 cycles (130 cycles for the screen at typical). CPU times were taken on a machine shared with other runs, so they vary by about 20% from run to run, and the Newton iterations give the cost more steadily.
+The table below was made on the circuits of the first cut, before the synchronous sequencer, the continuous DAC1 reference and the common-mode trim. The candidates were compared with runs of the same deck under a 0.1 ns limit, decision by decision from edge 16 (the quantizer is still being biased before that), and each decision was checked against the sign of the run's own v2 beyond 5 mV. A 0.1 ns run and a candidate part for good at the first near tie, where both inputs lie within a few millivolts and the integration error of a few millivolts decides, so the count against the 0.1 ns run stops there. At typical and zero input every candidate took the mirror image of the 0.1 ns run from a tie during start-up, and was compared with that image. The runs were private copies of the `modulator` deck with 290 cycles (130 cycles for the screen at typical). CPU times were taken on a machine shared with other runs, so they vary by about 20% from run to run, and the Newton iterations give the cost more steadily.
 
 | Step control | Corner, input | Against the 0.1 ns run | Wrong against own v2 | CPU (s) | Newton iterations |
 |---|---|---|---|---|---|
@@ -366,7 +366,7 @@ Time per run in the whole `signoff run signoff/kawa_tally.toml` of 2026-12-21 07
 | quantizer | 1 | 48 s | 48 s |
 | integrator1_loops, integrator2_loops, noise, bias_loop, bias_startup | 4 each | 1 to 13 s | 59 s |
 
-That is 158 CPU-minutes, and the run took 22 minutes of wall time (1309 s in its spec check, 15 s for the planted fault). `signoff run signoff/crossed.toml` adds about 13 CPU-minutes and 2.3 minutes of wall time. The 0.5 ns step limit costs the modulator runs about twice the time of the 2 ns limit of the first runs. The loop benches write the return ratios of both injections, and their post script (`python3 -m kawa_tally.post`) combines them and reads the margins, with the same figures as the former ngspice arithmetic to the printed digits at every corner.
+That is 158 CPU-minutes, and the run took 22 minutes of wall time (1309 s in its spec check, 15 s for the planted fault). `signoff run signoff/crossed.toml` adds about 13 CPU-minutes and 2.3 minutes of wall time. The first modulator runs, under a 2 ns limit and on the circuits of that time, took 150 to 172 s each. The loop benches write the return ratios of both injections, and their post script (`python3 -m kawa_tally.post`) combines them and reads the margins, with the same figures as the former ngspice arithmetic to the printed digits at every corner.
 
 ## Departures from the starting values
 
