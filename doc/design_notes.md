@@ -241,7 +241,7 @@ Note that with v2p exactly equal to v2n, as in reset, the StrongARM can stay met
 
 ## Sleep state
 
-With enable low every bias current is off, and each cell ties the nodes that would otherwise float to the rail that keeps their devices off. In the integrators these are the gate lines of every mirror and cascode and each node between two off devices, 23 and 21 minimum devices driven by a local inverter of enable. The tail of the input pair goes low, which turns the pair on and pulls the folding nodes down with it, and the CMFB tail goes high, because the CMFB pair's sense gate still sits at the input common mode and would otherwise conduct into a tied node. The quantizer ties its bias line low and the preamp and StrongARM tails high, and forces the SR latch and the master latch of the retiming flip-flop to zero, so bit is low in sleep and no latch can rest at its balance point. The clocking cell's flip-flops are held cleared, and the bias cell cuts the supply of its pass device and copies.
+With enable low every bias current is off, and each cell ties the nodes that would otherwise float to the rail that keeps their devices off. In the integrators these are the gate lines of every mirror and cascode and each node between two off devices, 29 and 24 minimum devices driven by a local inverter of enable. The tail of the input pair goes low, which turns the pair on and pulls the folding nodes down with it, and the CMFB tail goes high, because the CMFB pair's sense gate still sits at the input common mode and would otherwise conduct into a tied node. The quantizer ties its bias line low and the preamp and StrongARM tails high, and forces the SR latch and the master latch of the retiming flip-flop to zero, so bit is low in sleep and no latch can rest at its balance point. The clocking cell's flip-flops are held cleared, and the bias cell cuts the supply of its pass device and copies.
 
 The sleeping modulator (the modulator bench with enable and the clock held low, in a private copy) was solved at gmin 1e-12 and 1e-9 at every corner. It converges without gmin stepping, source stepping or the transient fallback, and every node agrees within 10 mV between the two runs except two that a conducting device holds only in weak inversion: the inner node of the SR latch's NAND stack (150 to 205 mV apart) and, at slow and slow_hot, the DAC2 switch node of integrator2 (143 mV and 34 mV), whose switch sees a gate drive below its threshold when the input sits at 1.15 V. Both sit between rails and neither feeds an analog state at wake. The supply current of that operating point is 4.9 nA at typical, 0.4 nA at slow, 14 nA at slow_hot and 0.92 uA at fast. At fast, a copy with a supply for each cell puts 0.48 uA in the quantizer and 0.22 and 0.21 uA in the two integrators, whose largest devices (the lvt top sources among them) are off with the whole supply across them, against 7 nA in the bias cell and 3 nA in the clocking cell. The sleep state was checked again with the common-mode trim in place. The `wake` bench prints the sleep current from a transient at every corner.
 
