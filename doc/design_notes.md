@@ -247,7 +247,7 @@ The sleeping modulator (the modulator bench with enable and the clock held low, 
 
 ## Crossed corners
 
-The locked corners pull process, supply, temperature and passives the same way. Each block's shortest benches were also run where they pull against each other, with `signoff run signoff/crossed.toml`, whose corners and rows are the project's own and which `make test` runs after the main sign-off. The limits are those that the specification sets at the locked corners, with VCM held to the 5 mV of the common-mode budget.
+The locked corners pull process, supply, temperature and passives the same way. Each block's shortest benches were also run where they pull against each other, with `signoff run signoff/crossed.toml`, whose corners and rows are the project's own and which `make test` runs after the main sign-off. The limits are those that the specification sets at the locked corners, with VCM held to the 5 mV of the common-mode budget. The table comes from the run of `signoff run signoff/crossed.toml` of 2026-12-21 08:14 UTC, which ended in SIGNOFF PASS. Every figure agrees with the first crossed run to the printed digits, except the quantizer's delay, which moved by up to 0.03 ns once its bench took the 0.5 ns step limit.
 
 | Figure | tt 1.62 V 27 C | tt 1.98 V 27 C | ff 1.98 V -40 C | ff 1.62 V 85 C | ss 1.62 V -40 C, passives low | ff 1.98 V 85 C, passives high | Limit |
 |---|---|---|---|---|---|---|---|
@@ -260,7 +260,7 @@ The locked corners pull process, supply, temperature and passives the same way. 
 | integrator2 pm_cm_deg | 87.6 | 86.8 | 84.6 | 86.6 | 86.1 | 88.0 | at least 55 |
 | dac1_error_pct | +0.15 | +0.12 | +0.05 | +0.41 | -0.26 | +0.29 | -0.5 to 0.5 |
 | noise_uvrms | 40.0 | 39.8 | 33.1 | 41.4 | 32.8 | 46.2 | at most 60 |
-| quantizer delay_ns | 0.70 | 0.50 | 0.40 | 0.62 | 0.83 | 0.44 | at most 5 |
+| quantizer delay_ns | 0.72 | 0.50 | 0.41 | 0.59 | 0.83 | 0.44 | at most 5 |
 | sequencing reset_edges | 7 | 7 | 7 | 7 | 7 | 7 | 7 to 8 |
 | sequencing powerup_reset_min | 0.999 | 0.998 | 0.998 | 0.999 | 0.997 | 0.999 | at least 0.9 |
 
