@@ -366,7 +366,7 @@ Time per run in the whole `signoff run signoff/kawa_tally.toml` of 2026-12-21 07
 | quantizer | 1 | 48 s | 48 s |
 | integrator1_loops, integrator2_loops, noise, bias_loop, bias_startup | 4 each | 1 to 13 s | 59 s |
 
-That is 158 CPU-minutes, and the run took 22 minutes of wall time (1309 s in its spec check, 15 s for the planted fault). `signoff run signoff/crossed.toml` of 2026-12-21 08:14 UTC took 5.6 minutes of wall time (337 s in its spec check). Its six quantizer runs, now under the 0.5 ns step limit, reported 192 to 287 s of elapsed time each in their ngspice logs, and its six sequencing runs 80 to 133 s, with the other runs of the same sign-off side by side; the CPU time of these runs was not taken. Under the earlier step limits the crossed-corner run took about 13 CPU-minutes and 2.3 minutes of wall time. The whole of `.ci/run` on a clean clone, in the continuous-integration run of commit b4723ff, took 1440 s (24 minutes) of wall time, inside the 30 minutes it aims at. Hosts of the same machine kind differ in speed. On a slower one, `.ci/run` on a clean clone of commit 19e064e, started at 2026-12-21 08:21 UTC, ran for 61 minutes: its spec check took 3563 s, and 19 of the 22 modulator and powerup runs ran past their 15-minute time-out, so that sign-off ended in SIGNOFF FAIL with no figure from those benches. That host took 171 s for the quantizer bench at slow, run alone, against 48 s in the run of 07:17 UTC, and 192 to 287 s for each crossed-corner quantizer run. Both configurations now triple every time-out (patience = 3). The first modulator runs, under a 2 ns limit and on the circuits of that time, took 150 to 172 s each. The loop benches write the return ratios of both injections, and their post script (`python3 -m kawa_tally.post`) combines them and reads the margins, with the same figures as the former ngspice arithmetic to the printed digits at every corner.
+That is 158 CPU-minutes, and the run took 22 minutes of wall time (1309 s in its spec check, 15 s for the planted fault). `signoff run signoff/crossed.toml` of 2026-12-21 08:14 UTC took 5.6 minutes of wall time (337 s in its spec check). Its six quantizer runs, now under the 0.5 ns step limit, reported 192 to 287 s of elapsed time each in their ngspice logs, and its six sequencing runs 80 to 133 s, with the other runs of the same sign-off side by side; the CPU time of these runs was not taken. Under the earlier step limits the crossed-corner run took about 13 CPU-minutes and 2.3 minutes of wall time. The whole of `.ci/run` on a clean clone, in the continuous-integration run of commit b4723ff, took 1440 s (24 minutes) of wall time, inside the 30 minutes it aims at. Hosts of the same machine kind differ in speed. On a slower one, `.ci/run` on a clean clone of commit 19e064e, started at 2026-12-21 08:21 UTC, ran for 61 minutes: its spec check took 3563 s, and 19 of the 22 modulator and powerup runs ran past their 15-minute time-out, so that sign-off ended in SIGNOFF FAIL with no figure from those benches. That host took 171 s for the quantizer bench at slow, run alone, against 48 s in the run of 07:17 UTC, and 192 to 287 s for each crossed-corner quantizer run. Both configurations now triple every time-out (patience = 3). With that, `.ci/run` on a clean clone of commit cf77ca8 with an empty HOME, started at 2026-12-21 09:36 UTC on the same slower host, passed in 65 minutes (3600 s in the main spec check, 251 s in the crossed one): 46 tests passed, the main sign-off ended in SIGNOFF OPEN with 36 of 44 items met and every worst figure equal to that of the run of 07:17 UTC, and the crossed one in SIGNOFF PASS. On such a host the CI exceeds the 30 minutes it aims at. The first modulator runs, under a 2 ns limit and on the circuits of that time, took 150 to 172 s each. The loop benches write the return ratios of both injections, and their post script (`python3 -m kawa_tally.post`) combines them and reads the margins, with the same figures as the former ngspice arithmetic to the printed digits at every corner.
 
 ## Departures from the starting values
 
