@@ -347,7 +347,7 @@ Note that the length of the step across the gated clock's edge is no safe criter
 
 The `powerup` bench ramps the supply from 0 V in 0.5 us with enable rising along with it, from every node at 0 V, and counts the bits as the `modulator` bench does. Initial conditions on the storage nodes of the clocking cell's seven flip-flops force their power-up state: with released=1 every stage comes up set, so reset would stay low from the start, and with released=0 every stage comes up clear. In a private copy of the run at slow with its reset saved, reset sat at 0.19 V at 300 ns into the ramp with released=1 against 0.46 V with released=0, so the forcing takes hold, and in both cases the clear from bias-good had raised reset to the supply by 500 ns. Both cases then convert (ones 0.75 at typical and at slow, no wrong decision), held by the project rows `powerup_released`, `powerup_cleared` and `powerup_decisions`.
 
-The `wake` bench can hold its clock low from a quarter period after the third sleeping edge until clock_delay periods after enable (parameter clock_delay). The reset count then starts at the first edge after the restart, not at bias-good. With clock_delay = 20, which puts the first edge 1.0 us after enable, wake_us is 1.367 us at every corner, held by the project row `wake_late_clock`. The README therefore states that the clock must run within 1 us of enable.
+The `wake` bench can hold its clock low from a quarter period after the third sleeping edge until clock_delay periods after enable (parameter clock_delay). The reset count then starts at the first edge after the restart, not at bias-good. With clock_delay = 20, which puts the first edge 1.0 us after enable, wake_us is 1.367 us at typical, slow and fast and 1.416 us at slow_hot (the whole `signoff run` of 2026-12-21 07:17 UTC, and the same in the clean-clone CI run of 09:36 UTC), held by the project row `wake_late_clock`. The README therefore states that the clock must run within 1 us of enable.
 
 The `wake` bench raises enable after four sleeping cycles (enable_time of four periods) with input_fraction 0.1 and runs 100 cycles. A clock period counts as valid when its mean supply current lies within 2% of the mean of the last ten periods, the mean common modes of both integrators lie within 10 mV of 0.9 V, and the integrators' reset is low for the whole period. The bit decided at the edge that opens the first period of the lasting valid run is delivered half a period later, and that time from enable is wake_us. Without the reset condition the bench read 0.68 to 0.88 us, before the integrators even start, because the supply current and the common modes settle during reset. With it, the bench reads 0.928 us at typical, 1.025 us at slow, 1.074 us at slow_hot and 0.830 us at fast, and 0.928 to 0.977 us over the six mismatch samples at typical (the same run). The sleep current before enable, with the clock running, is 0.18 uA at typical, 0.11 uA at slow, 0.14 uA at slow_hot and 1.23 uA at fast.
 
