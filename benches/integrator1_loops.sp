@@ -1,4 +1,6 @@
 integrator1_loops: differential and CMFB loop gain of the first integrator
+.include ../circuits/bias.sp
+.include ../circuits/integrator2.sp
 
 * power the bias generator
 vsup vdd 0 {vdd}

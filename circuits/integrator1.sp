@@ -87,7 +87,7 @@ XCcn v1n vss sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6 $ as XCcp
 
 * CMFB sense
 XRsp v1p sense vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm, 0.67 MOhm on each output with the DC sense, keeps 40 dB of OTA gain with R2
-XRsn v1n sense vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ as XRsp
+XRsn v1n sense vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ as XRsp, both drawn as 40 units of 50 um in series
 XCsp v1p sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, cancels the sense pole
 XCsn v1n sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as XCsp
 
@@ -106,7 +106,7 @@ XMc7 cmx cmo vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps
 * The DC sense has no bypass capacitors. A capacitive divider would hold an error
 * for microseconds after the large common-mode swings of start-up.
 XRdcp v1p dcsense vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 MOhm, pole near 1.7 MHz with the pair's gate
-XRdcn v1n dcsense vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ as XRdcp
+XRdcn v1n dcsense vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ as XRdcp, both drawn as 20 units of 50 um in series
 
 * DC amplifier
 * A slow, high-gain loop around the current-mode CMFB compares dcsense with vcm
@@ -212,21 +212,4 @@ XMtie_dctail dctail enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 XMtie_dcmirror dcmirror enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtie_dcout dcout enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-Cw_vgp vgp vss 30f
-Cw_vgn vgn vss 30f
-Cw_v1p v1p vss 20f
-Cw_v1n v1n vss 20f
-Cw_foldp foldp vss 10f
-Cw_foldn foldn vss 10f
-Cw_cmg cmg vss 10f
-Cw_sense sense vss 10f
-Cw_dcsense dcsense vss 5f
-Cw_dn dn vss 5f
-Cw_dp dp vss 5f
-Cw_idac idac vss 5f
-
-* C1 bottom plates, met3 at 12.4 aF/um2 over 4500 um2 (Magic's extraction value, missing from the MIM model)
-Cw_fbp fbp vss 60f
-Cw_fbn fbn vss 60f
 .ends integrator1

@@ -71,8 +71,10 @@ that part.
      - Each loop's break point is a pair of cell ports that the top level
        joins, and the virtual grounds are probe ports.
      - ``integrator1_loops``, ``integrator2_loops``, ``bias_loop`` and
-       ``noise`` insert their probes at the break ports. The LVS of the drawn
-       first integrator with those pins comes with the layout.
+       ``noise`` insert their probes at the break ports. The drawn first
+       integrator labels every break and probe port on metal, and
+       ``signoff run signoff/integrator1.toml`` matches it to its schematic
+       with those pins (lvs).
    * - 7
      - .noise referred to one input pin reads twice the differential figure.
      - lesser

@@ -88,17 +88,29 @@ Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` o
 
 ## Set-up
 
-You need the SKY130 PDK (sky130A under `$PDK_ROOT`), ngspice 45, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 PDK (sky130A under `$PDK_ROOT`), ngspice 45, Magic, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command, which checks the layout, runs the benches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the whole modulator at the typical corner (add `CORNER=slow` for another corner):
+Draw and extract the first integrator, and match its extracted netlist to its schematic:
+
+    make layout
+
+Run the whole modulator at the typical corner (add `CORNER=slow` for another corner). It draws the layout first, because every bench that holds the first integrator simulates its extracted netlist:
 
     make sim
 
-Run the measurement tests and the whole sign-off, first of `signoff/kawa_tally.toml` (the specification's rows at the locked corners) and then of `signoff/crossed.toml` (each block's shortest benches at corners where process, supply, temperature and passives pull against each other):
+Run the measurement tests, the layout, and the whole sign-off: first `signoff/integrator1.toml` (the drawn first integrator alone: DRC, LVS and its phase margin on the extracted netlist at every corner), then `signoff/kawa_tally.toml` (the specification's rows at the locked corners) and `signoff/crossed.toml` (each block's shortest benches at corners where process, supply, temperature and passives pull against each other):
 
     make test
 
 `signoff/pending` lists every row of the specification that is not met yet and every part that is not built yet, each with its reason.
+
+## Layout
+
+The first integrator is drawn by `layout/integrator1.py`, which places every device from its own tables and writes one Magic script. Its area is 604 um by 140 um (84,637 um2, the figure integrator1.area_um2 of `signoff run signoff/integrator1.toml` of 2026-12-21 14:04 UTC, which ended in SIGNOFF PASS). The plot below is drawn by the same script from the shapes it hands to Magic.
+
+![integrator1 layout](doc/integrator1_layout.png)
+
+One metal2 channel runs the length of the cell and carries every net on its own track, with every port labelled at its right end. The NMOS devices and C1 sit below the channel, and the PMOS devices, the resistors and the smaller capacitors above it, so that each terminal reaches its track by one metal3 drop. The input pair is a single ABBA array with dummies, the DAC1 sink, its reference and the copy that feeds the PMOS reference are a common-centroid ABCCBA array of separate units with dummies, and the DAC1 source and its reference an ABBA array. The four Rin units of each side are interleaved with the other side's, and the eight C1 units stand in the order PNNPPNNP. The extracted netlist keeps the capacitance of the wiring but no wire resistance.
 
 ## Layout of the repository
 
@@ -108,5 +120,6 @@ Run the measurement tests and the whole sign-off, first of `signoff/kawa_tally.t
 | benches/ | plain ngspice testbenches, one per figure group |
 | kawa_tally/ | the measurements that the benches' post scripts call (fraction of ones, decisions against the quantizer input, SNDR, wake time, loop margins) |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
+| layout/ | the script that draws the first integrator, and the step that prepares its extracted netlist for simulation |
 | tests/ | pytest cases of the measurements, and the planted faults |
 | doc/ | design notes and the design review |

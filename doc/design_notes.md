@@ -351,6 +351,43 @@ The `wake` bench can hold its clock low from a quarter period after the third sl
 
 The `wake` bench raises enable after four sleeping cycles (enable_time of four periods) with input_fraction 0.1 and runs 100 cycles. A clock period counts as valid when its mean supply current lies within 2% of the mean of the last ten periods, the mean common modes of both integrators lie within 10 mV of 0.9 V, and the integrators' reset is low for the whole period. The bit decided at the edge that opens the first period of the lasting valid run is delivered half a period later, and that time from enable is wake_us. Without the reset condition the bench read 0.68 to 0.88 us, before the integrators even start, because the supply current and the common modes settle during reset. With it, the bench reads 0.928 us at typical, 1.025 us at slow, 1.074 us at slow_hot and 0.830 us at fast, and 0.928 to 0.977 us over the six mismatch samples at typical (the same run). The sleep current before enable, with the clock running, is 0.18 uA at typical, 0.11 uA at slow, 0.14 uA at slow_hot and 1.23 uA at fast.
 
+## First integrator layout
+
+The first integrator is drawn by `layout/integrator1.py` (make layout), which places every device from its own tables and hands one script to Magic. The cell measures 604 um by 140 um (84,637 um2). A metal2 channel with one track per net runs the length of the cell. The NMOS groups and the eight C1 units sit below it, and the PMOS groups, the resistors and the compensation, sense and trim capacitors above it. Each terminal of a group is collected on a metal2 bar beside the diffusion and reaches its track through one metal3 drop, on even slots of 0.7 um below the channel and odd slots above it, so that no two drops meet. Every port, the break ports (fbp, fbn, cmo, cmg) and the probe ports (vgp, vgn) included, is a labelled track that reaches the right edge.
+
+Matching follows the plan. The input pair is one diffusion in the order ABBAABBA with a dummy island at each end, and the DAC1 sink, its reference and the copy that feeds the PMOS reference are 24 separate units in the order ABCCBA, four times, with dummies. The DAC1 source and its reference are an ABBA array with dummies, and the top sources and the CMFB sinks are interleaved the same way. The Rin units of the two sides alternate, with the links of one side on metal2 and of the other on metal3 so that they cross, and the C1 units stand in the order PNNPPNNP. Each group has a substrate or well tap on both sides of its diffusion, because the kit's latch-up rule allows no diffusion farther than 15 um from a tap.
+
+The sense resistors are drawn as 40 units of 50 um each and the DC sense resistors as 20 units. The schematic keeps one element of 2000 um and 1000 um, which LVS compares after merging the series units. The extracted netlist has 39 more head resistances in each sense resistor, about 1.5% of its value.
+
+### Extraction and the resistor model
+
+Magic names each res_high_po unit by its width, sky130_fd_pr__res_high_po_1p41 or _0p35. Those models of the kit are behavioural resistors that ngspice treats as noiseless. A .noise run of one Rin unit fed by a current source read 0 V/rtHz with the fixed-width model and 14.2 nV/rtHz with the generic one, against 14.4 nV/rtHz for the unit's thermal noise. Their resistance also differs from the generic model that every schematic of the IP uses, 12.47 kOhm against 12.21 kOhm for a Rin unit, which would shift DAC1 full scale by about 2% against the bias cell's Rbias. `layout/pex.py` therefore puts each unit back on the generic model at its drawn width and length. It also merges the fingers that Magic writes as separate instances into one device with nf and the summed width and junction areas (221 fingers into 96 devices), and puts the ports in the schematic's order. Nothing else of Magic's netlist is changed, and `signoff` checks that netlist against the schematic and against Magic's own capacitance (pex and lvs). Its tests are in tests/test_pex.py.
+
+The extraction holds capacitance only. The largest additions are on the integrating capacitors and the first integrator's output. Between each C1 top plate (vgp, vgn) and its bottom plate (fbn, fbp) Magic finds 381 fF beside the MIM devices, 4.2% of C1, which lowers the integrator's coefficient by as much, well inside the spread of the RC product over the corners. The bottom plates add 82 fF (fbp) and 121 fF (fbn) to the substrate, v1p and v1n add 70 fF each to vss, and the long tracks couple v1p to v1n by 46 fF and fbp to fbn by 52 fF. For the differential loop that is about 0.35 pF more on each output than the 1 pF of compensation.
+
+### Extracted against schematic
+
+`signoff sim` of integrator1_loops and noise at each corner, on the schematic without its former wire-load estimates (runs of 2026-12-21 13:23 to 13:27 UTC) and on the extracted netlist (runs of 2026-12-21 13:58 to 14:01 UTC). Margins are in degrees and noise in uVrms from 20 Hz to 80 kHz.:
+
+| Corner | pm_diff schematic | pm_diff extracted | pm_cm schematic | pm_cm extracted | ugf_diff schematic | ugf_diff extracted | noise schematic | noise extracted |
+|---|---|---|---|---|---|---|---|---|
+| typical | 79.88 | 79.88 | 71.78 | 77.14 | 88.2 MHz | 62.6 MHz | 39.84 uV | 39.85 uV |
+| slow | 81.47 | 81.22 | 73.96 | 76.96 | 84.9 MHz | 62.3 MHz | 37.01 uV | 37.03 uV |
+| slow_hot | 80.99 | 80.89 | 76.97 | 81.00 | 64.2 MHz | 47.0 MHz | 46.21 uV | 46.22 uV |
+| fast | 78.37 | 78.75 | 69.55 | 77.88 | 96.1 MHz | 66.0 MHz | 41.07 uV | 41.09 uV |
+
+The differential margin moves by 0.4 degrees or less and the noise by less than 0.1 uVrms at every corner. The CMFB margin rises by 3.0 to 8.3 degrees. The added output capacitance lowers both crossovers by about the same factor, 0.69 to 0.73 (88.2 to 62.6 MHz differential and 24.6 to 17.4 MHz common mode at typical), so the non-dominant poles of the CMFB loop, at the folding nodes and in the sense network, sit further beyond its crossover. The gain is largest at fast, where the schematic's CMFB margin was lowest. The locked row integrator1_pm_diff reads 78.7 to 81.2 degrees on the extracted netlist in `signoff run signoff/integrator1.toml` of 2026-12-21 14:04 UTC, which ended in SIGNOFF PASS with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the planted layout fault caught. The figures of the whole modulator with the extracted first integrator are in the README, from the sign-off run named there.
+
+A modulator run of 30 clock cycles at typical took 120 s of CPU time with the schematic, 216 s with Magic's netlist as extracted, 176 s with its capacitors left out and 169 s with its fingers merged, so the finger merge is kept and every capacitor stays. A whole modulator run at typical took about 30 minutes on the slower host before the merge, and the main configuration now multiplies every time-out by four.
+
+### Failures and fixes
+
+- Magic's `load -force` reads a view of that name if one exists, so the second drawing painted over the first and DRC counted 1,168 errors in the overlap. The script now removes the old views first.
+- The resistor units first stood on every slot instead of every other one, which put them under the PMOS row. Their pitch is now two slots for the 0.35 um units and four for the 1.41 um units.
+- The tap contacts lacked the 0.08 um of local interconnect beyond them (li.5), and the via3 pads were wider than the metal3 drops, which left notches (met3.2, met3.6). Both were drawn again.
+- The 16 um fingers of the DAC1 devices and the top sources put diffusion more than 15 um from the far-side tap (LU.2, LU.3), so a second tap row was added on the channel side of every group.
+- With the CMFB feed-forward capacitors left out of both views, the CMFB margin on the extracted netlist is -29.6 degrees at typical and -22.0 degrees at fast, where the schematic read 4.7 to 12.0 degrees. The planted circuit fault is therefore applied to the schematic and the layout together.
+
 ## CPU time
 
 Time per run in the whole `signoff run signoff/kawa_tally.toml` of 2026-12-21 07:17 UTC, on 8 cores with one ngspice thread a run, taken from each run folder as the time from the run's command to the end of its log. With no more runs than cores, that is the run's CPU time.
