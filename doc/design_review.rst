@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working concrete cases through it by hand and with
 ideal-loop arithmetic. A second reading of the plan added case 14. Cases 15 to
 21 come from a review of the first landed modulator, which read its netlists
-and the raw files of a whole sign-off run edge by edge. The table holds every
+and the raw files of a whole sign-off run edge by edge. Case 22 comes from the
+first sign-off run with the extracted first integrator. The table holds every
 fault that was shown with a failing case, the fix taken, and the bench or run
 that covers it now. Where the part that a case concerns does not exist yet,
 the case stands in ``signoff/pending`` and the cover named here comes with
@@ -201,3 +202,12 @@ that part.
      - The sequencing is one synchronous register on the gated clock.
      - ``sequencing`` at every corner and with 6 mismatch samples, rows of the
        project's own configuration
+   * - 22
+     - In sleep, the first integrator's pbias and vcn form a latch through
+       XMvcns and XMprefk that the minimum ties do not break. A mismatch
+       sample of the wake bench on the extracted netlist started from it
+       with 586 uA of sleep current.
+     - serious, sleep current
+     - Hold prx at vdd in sleep, so that XMprefk cannot conduct. Tried on
+       the operating point only, and not in the design yet.
+     - none yet; listed in ``signoff/pending`` as sleep_latch

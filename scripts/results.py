@@ -74,6 +74,7 @@ def main():
         f"which ended in SIGNOFF {verdict}. "
         "Rows marked extracted simulate the drawn first integrator as Magic extracted it (capacitance, no wire resistance), "
         "with the other blocks as schematics with junction areas. "
+        "The status column says 'on the schematic' while any other block of a row's bench is a schematic. "
         "The noise figure is an estimate from .noise. Rows whose parts are not built yet stand in signoff/pending.",
         "",
         mark(table, drawn_rows(args.config)),

@@ -245,6 +245,8 @@ With enable low every bias current is off, and each cell ties the nodes that wou
 
 The sleeping modulator (the modulator bench with enable and the clock held low, in a private copy) was solved at gmin 1e-12 and 1e-9 at every corner. It converges without gmin stepping, source stepping or the transient fallback, and every node agrees within 10 mV between the two runs except two that a conducting device holds only in weak inversion: the inner node of the SR latch's NAND stack (150 to 205 mV apart) and, at slow and slow_hot, the DAC2 switch node of integrator2 (143 mV and 34 mV), whose switch sees a gate drive below its threshold when the input sits at 1.15 V. Both sit between rails and neither feeds an analog state at wake. The supply current of that operating point is 4.9 nA at typical, 0.4 nA at slow, 14 nA at slow_hot and 0.92 uA at fast. At fast, a copy with a supply for each cell puts 0.48 uA in the quantizer and 0.22 and 0.21 uA in the two integrators, whose largest devices (the lvt top sources among them) are off with the whole supply across them, against 7 nA in the bias cell and 3 nA in the clocking cell. The sleep state was checked again with the common-mode trim in place. The `wake` bench prints the sleep current from a transient at every corner.
 
+The sleeping first integrator is not bistable-free, and this is not repaired yet. In the clean-clone CI run of commit 18d92c8 (2026-12-21 from 14:04 UTC), the `wake` bench's mismatch sample 4 at typical started from an operating point that draws 586 uA with enable low, against 0.17 to 0.19 uA in the other five samples. In that state pbias sits at 0.27 V and vcn at 1.08 V. The top-source copy XMvcns then drives vcn high against its minimum tie, and vcn turns on XMprefk, which sinks pbias through the tie of prx to vss against the minimum tie of pbias. The loop holds itself. Sample 3, solved from a node set at that state, stays there with 621 uA, so the second state exists beside the intended one and the solver's start picks between them. A copy of sample 4 in which prx is held at vdd in sleep, by a PMOS tie on enable in place of the NMOS tie on enable_b, solves to 5 nA from either start, because XMprefk then has no source below its gate. That change is not in the design yet and is listed in signoff/pending as sleep_latch.
+
 ## Crossed corners
 
 The locked corners pull process, supply, temperature and passives the same way. Each block's shortest benches were also run where they pull against each other, with `signoff run signoff/crossed.toml`, whose corners and rows are the project's own and which `make test` runs after the main sign-off. The limits are those that the specification sets at the locked corners, with VCM held to the 5 mV of the common-mode budget. The table comes from the run of `signoff run signoff/crossed.toml` of 2026-12-21 08:14 UTC, which ended in SIGNOFF PASS. Every figure agrees with the first crossed run to the printed digits, except the quantizer's delay, which moved by up to 0.03 ns once its bench took the 0.5 ns step limit.
@@ -263,6 +265,8 @@ The locked corners pull process, supply, temperature and passives the same way. 
 | quantizer delay_ns | 0.72 | 0.50 | 0.41 | 0.59 | 0.83 | 0.44 | at most 5 |
 | sequencing reset_edges | 7 | 7 | 7 | 7 | 7 | 7 | 7 to 8 |
 | sequencing powerup_reset_min | 0.999 | 0.998 | 0.998 | 0.999 | 0.997 | 0.999 | at least 0.9 |
+
+The same configuration on the extracted first integrator, in the clean-clone CI run of commit 18d92c8 (ended 2026-12-21 15:39 UTC), ended in SIGNOFF PASS. Its integrator1 pm_cm_deg reads 77.7, 76.9, 73.7, 79.2, 76.9 and 78.8 at the six corners in the order of the table, 2.3 to 5.7 degrees above the schematic, for the reason given under First integrator layout. Its pm_diff_deg reads 79.9, 79.9, 79.2, 78.9, 79.6 and 80.5, within 0.6 degrees of the schematic. The noise reads 46.3 uVrms at ff, 1.98 V, 85 C with passives high (46.2 before), and every other figure agrees with the table to its printed digits.
 
 No block failed or missed a row at a crossed corner on the circuits as they are now. The narrowest margins are the bias loop's 56.7 degrees at ff, 1.98 V and -40 C, where its crossover rises to 3.4 MHz against 1.6 to 1.9 MHz at the other crossed corners, and DAC1's +0.41% at ff, 1.62 V and 85 C.
 
@@ -378,7 +382,9 @@ The extraction holds capacitance only. The largest additions are on the integrat
 
 The differential margin moves by 0.4 degrees or less and the noise by less than 0.1 uVrms at every corner. The CMFB margin rises by 3.0 to 8.3 degrees. The added output capacitance lowers both crossovers by about the same factor, 0.69 to 0.73 (88.2 to 62.6 MHz differential and 24.6 to 17.4 MHz common mode at typical), so the non-dominant poles of the CMFB loop, at the folding nodes and in the sense network, sit further beyond its crossover. The gain is largest at fast, where the schematic's CMFB margin was lowest. The locked row integrator1_pm_diff reads 78.7 to 81.2 degrees on the extracted netlist in `signoff run signoff/integrator1.toml` of 2026-12-21 14:04 UTC, which ended in SIGNOFF PASS with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the planted layout fault caught. The figures of the whole modulator with the extracted first integrator are in the README, from the sign-off run named there.
 
-A modulator run of 30 clock cycles at typical took 120 s of CPU time with the schematic, 216 s with Magic's netlist as extracted, 176 s with its capacitors left out and 169 s with its fingers merged, so the finger merge is kept and every capacitor stays. A whole modulator run at typical took about 30 minutes on the slower host before the merge, and the main configuration now multiplies every time-out by four.
+The whole modulator with the extracted first integrator was signed off in the clean-clone CI run of commit 18d92c8 (`signoff run signoff/kawa_tally.toml`, spec check ended 2026-12-21 15:33 UTC, SIGNOFF OPEN with 36 of 44 items met and the planted CMFB fault caught). Against the run of 07:17 UTC, whose schematic carried estimated wire loads, the fraction of ones, the decisions, the DAC1 rows, the power (1.1457 against 1.1444 mW) and the noise agree, and the offset sigma reads 1.15 mV against 1.14 mV. The wake time is one to three clock periods later at every corner: 1.025 us at typical (0.928 before), 1.172 us at slow (1.025), 1.123 us at slow_hot (1.074) and 0.879 us at fast (0.830). Which of the wake bench's conditions sets the later period was not examined. Five of the six mismatch samples read 1.025 to 1.074 us, and sample 4 reads 1.367 us because it started from the latched sleep state described under Sleep state. The integrator swings fell, at fast from 0.224 V to 0.177 V on v1 and from 0.235 V to 0.144 V on v2. The extracted C1 is 4.2% larger, which lowers the first integrator's coefficient, but the swing change was not traced further.
+
+A modulator run of 30 clock cycles at typical took 120 s of CPU time with the schematic, 216 s with Magic's netlist as extracted, 176 s with its capacitors left out and 169 s with its fingers merged, so the finger merge is kept and every capacitor stays. A whole modulator run at typical took about 30 minutes on the slower host before the merge, and the main configuration now multiplies every time-out by four. In the CI run above, on the slower host, the main spec check took 5225 s, against 3600 s for the schematic in the CI run of 09:36 UTC on the same kind of host.
 
 ### Failures and fixes
 
@@ -403,7 +409,7 @@ Time per run in the whole `signoff run signoff/kawa_tally.toml` of 2026-12-21 07
 | quantizer | 1 | 48 s | 48 s |
 | integrator1_loops, integrator2_loops, noise, bias_loop, bias_startup | 4 each | 1 to 13 s | 59 s |
 
-That is 158 CPU-minutes, and the run took 22 minutes of wall time (1309 s in its spec check, 15 s for the planted fault). `signoff run signoff/crossed.toml` of 2026-12-21 08:14 UTC took 5.6 minutes of wall time (337 s in its spec check). Its six quantizer runs, now under the 0.5 ns step limit, reported 192 to 287 s of elapsed time each in their ngspice logs, and its six sequencing runs 80 to 133 s, with the other runs of the same sign-off side by side; the CPU time of these runs was not taken. Under the earlier step limits the crossed-corner run took about 13 CPU-minutes and 2.3 minutes of wall time. The whole of `.ci/run` on a clean clone, in the continuous-integration run of commit b4723ff, took 1440 s (24 minutes) of wall time, inside the 30 minutes it aims at. Hosts of the same machine kind differ in speed. On a slower one, `.ci/run` on a clean clone of commit 19e064e, started at 2026-12-21 08:21 UTC, ran for 61 minutes: its spec check took 3563 s, and 19 of the 22 modulator and powerup runs ran past their 15-minute time-out, so that sign-off ended in SIGNOFF FAIL with no figure from those benches. That host took 171 s for the quantizer bench at slow, run alone, against 48 s in the run of 07:17 UTC, and 192 to 287 s for each crossed-corner quantizer run. Both configurations now triple every time-out (patience = 3). With that, `.ci/run` on a clean clone of commit cf77ca8 with an empty HOME, started at 2026-12-21 09:36 UTC on the same slower host, passed in 65 minutes (3600 s in the main spec check, 251 s in the crossed one): 46 tests passed, the main sign-off ended in SIGNOFF OPEN with 36 of 44 items met and every worst figure equal to that of the run of 07:17 UTC, and the crossed one in SIGNOFF PASS. On such a host the CI exceeds the 30 minutes it aims at. The first modulator runs, under a 2 ns limit and on the circuits of that time, took 150 to 172 s each. The loop benches write the return ratios of both injections, and their post script (`python3 -m kawa_tally.post`) combines them and reads the margins, with the same figures as the former ngspice arithmetic to the printed digits at every corner.
+That is 158 CPU-minutes, and the run took 22 minutes of wall time (1309 s in its spec check, 15 s for the planted fault). `signoff run signoff/crossed.toml` of 2026-12-21 08:14 UTC took 5.6 minutes of wall time (337 s in its spec check). Its six quantizer runs, now under the 0.5 ns step limit, reported 192 to 287 s of elapsed time each in their ngspice logs, and its six sequencing runs 80 to 133 s, with the other runs of the same sign-off side by side; the CPU time of these runs was not taken. Under the earlier step limits the crossed-corner run took about 13 CPU-minutes and 2.3 minutes of wall time. The whole of `.ci/run` on a clean clone, in the continuous-integration run of commit b4723ff, took 1440 s (24 minutes) of wall time, inside the 30 minutes it aims at. Hosts of the same machine kind differ in speed. On a slower one, `.ci/run` on a clean clone of commit 19e064e, started at 2026-12-21 08:21 UTC, ran for 61 minutes: its spec check took 3563 s, and 19 of the 22 modulator and powerup runs ran past their 15-minute time-out, so that sign-off ended in SIGNOFF FAIL with no figure from those benches. That host took 171 s for the quantizer bench at slow, run alone, against 48 s in the run of 07:17 UTC, and 192 to 287 s for each crossed-corner quantizer run. Both configurations now triple every time-out (patience = 3). With that, `.ci/run` on a clean clone of commit cf77ca8 with an empty HOME, started at 2026-12-21 09:36 UTC on the same slower host, passed in 65 minutes (3600 s in the main spec check, 251 s in the crossed one): 46 tests passed, the main sign-off ended in SIGNOFF OPEN with 36 of 44 items met and every worst figure equal to that of the run of 07:17 UTC, and the crossed one in SIGNOFF PASS. On such a host the CI exceeds the 30 minutes it aims at. With the first integrator drawn and simulated as extracted, `.ci/run` on a clean clone of commit 18d92c8 with an empty HOME, started at 2026-12-21 14:04 UTC on the slower host, passed in 5702 s (95 minutes): 52 tests passed, `signoff run signoff/integrator1.toml` ended in SIGNOFF PASS, the main sign-off in SIGNOFF OPEN with 36 of 44 items met and the planted fault caught (5225 s in its spec check), and the crossed one in SIGNOFF PASS (351 s). The first modulator runs, under a 2 ns limit and on the circuits of that time, took 150 to 172 s each. The loop benches write the return ratios of both injections, and their post script (`python3 -m kawa_tally.post`) combines them and reads the margins, with the same figures as the former ngspice arithmetic to the printed digits at every corner.
 
 ## Departures from the starting values
 
