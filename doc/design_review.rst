@@ -209,5 +209,6 @@ that part.
        with 586 uA of sleep current.
      - serious, sleep current
      - Hold prx at vdd in sleep, so that XMprefk cannot conduct. Tried on
-       the operating point only, and not in the design yet.
+       the operating point only, and not in the design yet. The second
+       integrator has the same loop and was not checked.
      - none yet; listed in ``signoff/pending`` as sleep_latch

@@ -415,19 +415,15 @@ def draw_group(cell, group, x0, ybase, up, parity, rail_y):
         slots.append(slots[-1] + 2 * SLOT)
     for key, slot in zip(keys, spread(slots, len(keys))):
         if key[0] == "rail":
-            cell.via1(slot, rail_y_global(ybase, up, rail_y))
-            cell.via2(slot, rail_y_global(ybase, up, rail_y))
-            pins.append((slot, rail_y_global(ybase, up, rail_y), group.rail))
+            cell.via1(slot, y(rail_y))
+            cell.via2(slot, y(rail_y))
+            pins.append((slot, y(rail_y), group.rail))
             continue
         bar_y, low, high = bars[key]
         box("m2", min(low, slot) - 0.2, bar_y - BAR / 2, max(high, slot) + 0.2, bar_y + BAR / 2)
         cell.via2(slot, y(bar_y))
         pins.append((slot, y(bar_y), key[1]))
-    return pins, max(x_end, slots[len(keys) - 1] + 0.4), far_gate_y - BAR_PITCH * (len(far_nets) + 1)
-
-
-def rail_y_global(ybase, up, rail_y):
-    return ybase + up * rail_y
+    return pins, max(x_end, slots[len(keys) - 1] + 0.4)
 
 
 def spread(slots, count):
@@ -468,7 +464,7 @@ def draw_row(cell, groups, x0, channel_edge, up, parity):
     pins = []
     x = x0
     for group in groups:
-        group_pins, x_end, _ = draw_group(cell, group, x, ybase, up, parity, rail_local)
+        group_pins, x_end = draw_group(cell, group, x, ybase, up, parity, rail_local)
         pins += group_pins
         x = x_end + GROUP_GAP
     x_end = x - GROUP_GAP

@@ -25,13 +25,9 @@ def ports(schematic):
     raise ValueError(f"no .subckt integrator1 in {schematic}")
 
 
-def number(text):
-    return float(text)
-
-
 def merge_fingers(lines):
     """one instance per device: fingers on the same four nets with the same model and length"""
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for line in lines:
         fields = line.split()
         model = next((f for f in fields if f.startswith("sky130_fd_pr__") and "fet" in f), None)
@@ -50,7 +46,6 @@ def merge_fingers(lines):
         key = (nets, model, values["l"])
         if key not in groups:
             groups[key] = []
-            order.append(key)
             out.append(key)
         groups[key].append(values)
     merged = []
@@ -60,11 +55,11 @@ def merge_fingers(lines):
             continue
         nets, model, length = item
         fingers = groups[item]
-        total = {name: sum(number(f[name]) for f in fingers) for name in ("w", "ad", "as", "pd", "ps")}
+        total = {name: sum(float(f[name]) for f in fingers) for name in ("w", "ad", "as", "pd", "ps")}
         name = "X" + "_".join(["m"] + [net.strip("#").replace("#", "") for net in nets[:3]])
         merged.append(f"{name} {' '.join(nets)} {model} w={total['w']:.6g} l={length} nf={len(fingers)} "
                       f"ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} ps={total['ps']:.6g}")
-    return merged, len(order)
+    return merged, len(groups)
 
 
 def convert(text):

@@ -14,7 +14,7 @@ END = "<!-- end of results -->"
 
 
 def deck_text(deck):
-    """a deck with the files it includes from the benches folder"""
+    """a deck with the text of every file it includes"""
     text = deck.read_text()
     for name in re.findall(r"^\.include\s+(\S+)", text, re.M):
         path = deck.parent / name

@@ -245,7 +245,7 @@ With enable low every bias current is off, and each cell ties the nodes that wou
 
 The sleeping modulator (the modulator bench with enable and the clock held low, in a private copy) was solved at gmin 1e-12 and 1e-9 at every corner. It converges without gmin stepping, source stepping or the transient fallback, and every node agrees within 10 mV between the two runs except two that a conducting device holds only in weak inversion: the inner node of the SR latch's NAND stack (150 to 205 mV apart) and, at slow and slow_hot, the DAC2 switch node of integrator2 (143 mV and 34 mV), whose switch sees a gate drive below its threshold when the input sits at 1.15 V. Both sit between rails and neither feeds an analog state at wake. The supply current of that operating point is 4.9 nA at typical, 0.4 nA at slow, 14 nA at slow_hot and 0.92 uA at fast. At fast, a copy with a supply for each cell puts 0.48 uA in the quantizer and 0.22 and 0.21 uA in the two integrators, whose largest devices (the lvt top sources among them) are off with the whole supply across them, against 7 nA in the bias cell and 3 nA in the clocking cell. The sleep state was checked again with the common-mode trim in place. The `wake` bench prints the sleep current from a transient at every corner.
 
-The sleeping first integrator is not bistable-free, and this is not repaired yet. In the clean-clone CI run of commit 18d92c8 (2026-12-21 from 14:04 UTC), the `wake` bench's mismatch sample 4 at typical started from an operating point that draws 586 uA with enable low, against 0.17 to 0.19 uA in the other five samples. In that state pbias sits at 0.27 V and vcn at 1.08 V. The top-source copy XMvcns then drives vcn high against its minimum tie, and vcn turns on XMprefk, which sinks pbias through the tie of prx to vss against the minimum tie of pbias. The loop holds itself. Sample 3, solved from a node set at that state, stays there with 621 uA, so the second state exists beside the intended one and the solver's start picks between them. A copy of sample 4 in which prx is held at vdd in sleep, by a PMOS tie on enable in place of the NMOS tie on enable_b, solves to 5 nA from either start, because XMprefk then has no source below its gate. That change is not in the design yet and is listed in signoff/pending as sleep_latch.
+The sleeping first integrator is not bistable-free, and this is not repaired yet. In the clean-clone CI run of commit 18d92c8 (2026-12-21 from 14:04 UTC), the `wake` bench's mismatch sample 4 at typical started from an operating point that draws 586 uA with enable low, against 0.17 to 0.19 uA in the other five samples. In that state pbias sits at 0.27 V and vcn at 1.08 V. The top-source copy XMvcns then drives vcn high against its minimum tie, and vcn turns on XMprefk, which sinks pbias through the tie of prx to vss against the minimum tie of pbias. The loop holds itself. Sample 3, solved from a node set at that state, stays there with 621 uA, so the second state exists beside the intended one and the solver's start picks between them. A copy of sample 4 in which prx is held at vdd in sleep, by a PMOS tie on enable in place of the NMOS tie on enable_b, solves to 5 nA from either start, because XMprefk then has no source below its gate. That change is not in the design yet and is listed in signoff/pending as sleep_latch. The second integrator has the same loop (XMvcns, XMprefk and the tie of prx to vss), and it was not checked.
 
 ## Crossed corners
 
