@@ -2,8 +2,13 @@
 .subckt clocking clk_in enable bgood clk reset vdd vss
 
 * gate clk_in with enable
-* The x4 gate drives the quantizer directly, because a separate clock buffer would add a stage to the decision delay.
-Xgate clk_in enable vss vss vdd vdd clk sky130_fd_sc_hd__dlclkp_4
+Xgate clk_in enable vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_1
+
+* force the gated clock low while enable is low
+* The gate's latch takes enable only in the low phase of clk_in, so a clock that stops high, or a
+* latch that powers up open, would otherwise leave the quantizer clocked through the whole sleep.
+* The AND stands after the gate, so that a rising enable still starts the clock on a whole pulse.
+Xforce gclk enable vss vss vdd vdd clk sky130_fd_sc_hd__and2_4
 
 * clear the sequencer unless enable and bgood are both high
 * The clear is asynchronous and holds through any supply ramp, because bgood is low from the start of the ramp.
