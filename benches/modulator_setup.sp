@@ -10,6 +10,9 @@
 .param supply_ramp=1n
 .param clock_stop=1
 .param clock_restart=2
+.param clock_stop_level=0
+.param enable_fall=1
+.param enable_again=2
 
 * Supplies, constant unless a testbench ramps them from supply_start
 vsup vdd 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
@@ -26,12 +29,14 @@ cinp inp 0 1p
 cinn inn 0 1p
 
 * Clock and enable with real edges
-* The clock stops from clock_stop to clock_restart, both placed in a low phase.
+* The clock stops at clock_stop_level from clock_stop to clock_restart, both placed in a phase of
+* that level. Enable falls at enable_fall and rises again at enable_again.
 vclk clk_free 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
 vgap clk_gap 0 pwl(0 1 {clock_stop} 1 {clock_stop+1n} 0 {clock_restart} 0 {clock_restart+1n} 1)
-bclk clk_src 0 v = v(clk_free) * v(clk_gap)
+bclk clk_src 0 v = v(clk_free) * v(clk_gap) + {vdd*clock_stop_level} * (1 - v(clk_gap))
 rclk clk_src clk 50
-ven enable_src 0 pwl(0 0 {enable_time} 0 {enable_time+enable_rise} {vdd})
+ven enable_src 0 pwl(0 0 {enable_time} 0 {enable_time+enable_rise} {vdd}
++ {enable_fall} {vdd} {enable_fall+enable_rise} 0 {enable_again} 0 {enable_again+enable_rise} {vdd})
 ren enable_src enable 50
 
 * Device under test

@@ -146,6 +146,24 @@ def wake_time(time, supply_current, common_modes, edges, enable_time,
     return float(edges[first] + period / 2 - enable_time)
 
 
+def sleep_window(time, enable, threshold, length, guard=0.0):
+    """Start and end of the last stretch of sleep that lasts length, and whether enable rises after it.
+
+    The window ends guard before the last rising edge of enable when the run
+    ends awake, because the edge couples charge into the supply through the
+    gates that it drives, and at the end of the run otherwise. Enable must be
+    low for all of it.
+    """
+    awake = np.asarray(enable) >= threshold
+    woken = bool(awake[-1])
+    stop = rising_edges(time, enable, threshold)[-1] - guard if woken else time[-1]
+    start = stop - length
+    inside = (time >= start) & (time < stop)
+    if start < time[0] or np.any(awake[inside]):
+        raise MeasureError("enable is not low for the whole sleep window")
+    return start, stop, woken
+
+
 def peak_deviation(values, level):
     """Largest distance from level over several traces."""
     return float(max(np.max(np.abs(np.asarray(trace) - level)) for trace in values))

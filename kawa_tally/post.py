@@ -67,18 +67,29 @@ def modulator(folder, vdd):
         raw.figure(f"{stage}_cm_v", float(np.mean((sides[0] + sides[1]) / 2)))
 
 
-def wake(folder, vdd):
-    """Enable to the first valid bit."""
-    nodes = ["v(xmod.v1p)", "v(xmod.v1n)", "v(xmod.v2p)", "v(xmod.v2n)"]
-    time, traces = raw.read(folder / "wake.raw", ["v(clk)", "v(enable)", "v(xmod.reset)", "i(vsup)", *nodes])
-    enable = measure.rising_edges(time, traces["v(enable)"], vdd / 2)[0]
+WAKE_TRACES = ["v(clk)", "v(enable)", "v(xmod.reset)", "i(vsup)",
+               "v(xmod.v1p)", "v(xmod.v1n)", "v(xmod.v2p)", "v(xmod.v2n)"]
+SLEEP_WINDOW = 0.5e-6
+SLEEP_GUARD = 10e-9
+
+
+def wake_from(time, traces, enable, vdd):
+    """Print the time from the enable edge at enable to the first valid bit."""
     edges = measure.rising_edges(time, traces["v(clk)"], vdd / 2)
     modes = [(traces[f"v(xmod.{stage}p)"] + traces[f"v(xmod.{stage}n)"]) / 2 for stage in ("v1", "v2")]
-    current = -traces["i(vsup)"]
     # A bit decided while the integrators are still in reset is not valid either
-    seconds = measure.wake_time(time, current, modes, edges, enable, final_cycles=FINAL_CYCLES,
+    seconds = measure.wake_time(time, -traces["i(vsup)"], modes, edges, enable, final_cycles=FINAL_CYCLES,
                                 held=[traces["v(xmod.reset)"]], held_threshold=vdd / 2)
     raw.figure("wake_us", seconds * 1e6)
+    return edges, modes
+
+
+def wake(folder, vdd):
+    """Enable to the first valid bit."""
+    time, traces = raw.read(folder / "wake.raw", WAKE_TRACES)
+    current = -traces["i(vsup)"]
+    enable = measure.rising_edges(time, traces["v(enable)"], vdd / 2)[0]
+    edges, modes = wake_from(time, traces, enable, vdd)
     asleep = edges[edges < enable]
     if len(asleep) < 2:
         raise measure.MeasureError("no whole clock period before enable")
@@ -87,6 +98,15 @@ def wake(folder, vdd):
     raw.figure("final_supply_ua", float(measure.cycle_means(time, current, last).mean() * 1e6))
     for stage, mode in zip(("v1", "v2"), modes):
         raw.figure(f"{stage}_cm_final_v", float(measure.cycle_means(time, mode, last).mean()))
+
+
+def sleep(folder, vdd):
+    """Supply current over the last half microsecond of sleep, and the wake after it when enable rises again."""
+    time, traces = raw.read(folder / "sleep.raw", WAKE_TRACES)
+    start, stop, woken = measure.sleep_window(time, traces["v(enable)"], vdd / 2, SLEEP_WINDOW, SLEEP_GUARD)
+    raw.figure("sleep_ua", float(measure.cycle_means(time, -traces["i(vsup)"], [start, stop])[0] * 1e6))
+    if woken:
+        wake_from(time, traces, measure.rising_edges(time, traces["v(enable)"], vdd / 2)[-1], vdd)
 
 
 def margins(folder, bench, suffixes):
@@ -115,6 +135,7 @@ def bias_loop(folder, vdd):
 BENCHES = {
     "modulator": modulator,
     "wake": wake,
+    "sleep": sleep,
     "integrator1_loops": integrator_loops("integrator1_loops"),
     "integrator2_loops": integrator_loops("integrator2_loops"),
     "bias_loop": bias_loop,

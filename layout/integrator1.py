@@ -63,8 +63,8 @@ class Cell:
         self.box("m3", x - DROP / 2, y1 - DROP / 2, x + DROP / 2, y2 + DROP / 2)
         self.drops.append((x, min(y1, y2), max(y1, y2), net))
 
-    def label(self, net, layer, x1, y1, x2, y2):
-        self.labels.append((net, layer, snap(x1), snap(y1), snap(x2), snap(y2)))
+    def label(self, net, layer, x1, y1, x2, y2, port=True):
+        self.labels.append((net, layer, snap(x1), snap(y1), snap(x2), snap(y2), port))
 
 
 # MOSFET groups
@@ -693,6 +693,9 @@ def draw_channel(cell, below, above, right):
                 cell.via2(x, track_y)
         if net in PORTS:
             cell.label(net, "metal2", right - 0.6, track_y - width / 2, right, track_y + width / 2)
+        else:
+            # name the inner net too, so that benches can reach it in the extracted netlist
+            cell.label(net, "metal2", low, track_y - width / 2, low + 0.6, track_y + width / 2, port=False)
 
 
 CHANNEL_TOP = None
@@ -702,8 +705,8 @@ def tcl(cell, name):
     lines = [f"load {name} -force", "snap internal"]
     for layer, x1, y1, x2, y2 in cell.shapes:
         lines.append(f"box {x1}um {y1}um {x2}um {y2}um; paint {layer}")
-    for net, layer, x1, y1, x2, y2 in cell.labels:
-        lines.append(f"box {x1}um {y1}um {x2}um {y2}um; label {net} c {layer}; port make")
+    for net, layer, x1, y1, x2, y2, port in cell.labels:
+        lines.append(f"box {x1}um {y1}um {x2}um {y2}um; label {net} c {layer}" + ("; port make" if port else ""))
     lines += ["select top cell", f"save {name}", f"gds write {name}.gds",
               "drc style drc(full)", "drc check", "drc catchup",
               'puts "drc_count [drc list count total]"', 'puts "drc_why [drc listall why]"']

@@ -286,6 +286,68 @@ def test_peak_deviation_worst_in_both_orders():
     assert measure.peak_deviation([two, one], 0.9) == pytest.approx(0.2)
 
 
+# Sleep window
+
+def sleep_case(edges, length=10e-6, step=1e-9):
+    """Enable high between each pair of edges, with 400 uA awake from 10 ns after each rise and 1 uA asleep."""
+    time = np.arange(0, length, step)
+    enable = np.zeros_like(time)
+    current = np.full_like(time, 1e-6)
+    for rise, fall in edges:
+        enable[(time >= rise) & (time < fall)] = 1.8
+        current[(time >= rise + 10e-9) & (time < fall)] = 400e-6
+    return time, enable, current
+
+
+def sleep_mean(time, current, start, stop):
+    return measure.cycle_means(time, current, [start, stop])[0]
+
+
+def test_sleep_window_at_the_end_of_the_run():
+    time, enable, current = sleep_case([(1e-6, 3e-6)])
+    start, stop, woken = measure.sleep_window(time, enable, 0.9, 0.5e-6)
+    assert not woken
+    assert stop == pytest.approx(time[-1])
+    assert start == pytest.approx(time[-1] - 0.5e-6)
+    assert sleep_mean(time, current, start, stop) == pytest.approx(1e-6)
+
+
+def test_sleep_window_before_a_second_wake():
+    time, enable, current = sleep_case([(1e-6, 3e-6), (6e-6, 20e-6)])
+    start, stop, woken = measure.sleep_window(time, enable, 0.9, 0.5e-6, 10e-9)
+    assert woken
+    assert stop == pytest.approx(5.99e-6, abs=2e-9)
+    assert start == pytest.approx(5.49e-6, abs=2e-9)
+    assert sleep_mean(time, current, start, stop) == pytest.approx(1e-6)
+
+
+def test_sleep_window_guard_keeps_the_edge_out():
+    time, enable, current = sleep_case([(1e-6, 3e-6), (6e-6, 20e-6)])
+    current[(time > 5.995e-6) & (time < 6e-6)] = -200e-6
+    start, stop, _ = measure.sleep_window(time, enable, 0.9, 0.5e-6, 10e-9)
+    assert sleep_mean(time, current, start, stop) == pytest.approx(1e-6)
+    start, stop, _ = measure.sleep_window(time, enable, 0.9, 0.5e-6)
+    assert sleep_mean(time, current, start, stop) < 0
+
+
+def test_sleep_window_rejects_enable_high_inside():
+    time, enable, _ = sleep_case([(1e-6, 9.8e-6)])
+    with pytest.raises(measure.MeasureError):
+        measure.sleep_window(time, enable, 0.9, 0.5e-6)
+
+
+def test_sleep_window_rejects_a_run_shorter_than_the_window():
+    time, enable, _ = sleep_case([], length=0.4e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.sleep_window(time, enable, 0.9, 0.5e-6)
+
+
+def test_sleep_window_rejects_a_wake_too_soon_after_the_fall():
+    time, enable, _ = sleep_case([(1e-6, 3e-6), (3.2e-6, 20e-6)])
+    with pytest.raises(measure.MeasureError):
+        measure.sleep_window(time, enable, 0.9, 0.5e-6)
+
+
 # Loop gain
 
 def two_pole_loop(frequency, margin, unity=10e6):

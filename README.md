@@ -12,7 +12,7 @@ Both DACs steer current into the integrators' virtual grounds, so each DAC weigh
           DAC1 +/-10 uA                   DAC2 +/-0.53 uA                                                     |
                      +------------------------------+------------------- bit, bit_b (NRZ, half a period later) --+
  vref 0.5 V --> bias: OTA + res_high_po V-to-I --> Iref = vref/Rbias, VCM = 0.9 V, mirrored currents, bias-good, power-down
- clk, enable --> clocking: gated clock, integrator reset until 7 clock edges after bias-good
+ clk, enable --> clocking: gated clock, forced low while enable is low, integrator reset until 7 clock edges after bias-good
 ```
 
 ## Results
@@ -81,7 +81,7 @@ Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` o
 |---|---|---|
 | inp, inn | input | 0.9 V common mode, 0.5 V peak per side at full scale, into 50 kOhm |
 | vref | input | 0.5 V, no DC load beyond gate leakage |
-| clk | input | 20.48 MHz, 0 to vdd, 50% duty, running within 1 us after enable rises |
+| clk | input | 20.48 MHz, 0 to vdd, 50% duty, running within 1 us after enable rises; it may stop at either level while enable is low |
 | enable | input | high converts, low sleeps with every bias current off, and may already be high while the supply ramps |
 | bit | output | NRZ bitstream, 1 means the input is positive, updated on the falling clock edge |
 | vdd, vss | supply | 1.62 to 1.98 V |
