@@ -202,7 +202,7 @@ def nfet_groups():
 
     # sleep ties
     groups.append(ties("tiesn", "n", "enable_b", ["ibias", "vcn", "vcnd", "idac", "cmo", "tail", "sinkp",
-                                                  "sinkn", "cmx", "nbx", "prx", "vcnx", "d1d", "m2d", "sdn"]))
+                                                  "sinkn", "cmx", "nbx", "vcnx", "d1d", "m2d", "sdn"]))
     return groups
 
 
@@ -269,7 +269,7 @@ def pfet_groups():
 
     # sleep ties
     groups.append(ties("tiesp", "p", "enable", ["pbias", "vcp", "vcpd", "pdac", "cmds", "cmdv", "cmtail",
-                                                "pbx", "vcpx", "d2d", "sdp", "dctail", "dcmirror", "dcout"]))
+                                                "pbx", "vcpx", "d2d", "sdp", "dctail", "dcmirror", "dcout", "prx"]))
     return groups
 
 
