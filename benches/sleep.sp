@@ -13,7 +13,7 @@ sleep: supply current in sleep after each way of entering it
 .param converting={sequence <= 1}
 .param ramping={sequence >= 4}
 .param input_fraction=0.1
-.param sleep_end={converting ? 53*period : 64*period}
+.param sleep_end={converting ? 47*period : 40*period}
 
 .param enable_time={converting ? 1n : (rewake ? sleep_end : 1)}
 .param enable_fall={converting ? 22*period : 1.5}

@@ -6,7 +6,9 @@ specification and working concrete cases through it by hand and with
 ideal-loop arithmetic. A second reading of the plan added case 14. Cases 15 to
 21 come from a review of the first landed modulator, which read its netlists
 and the raw files of a whole sign-off run edge by edge. Case 22 comes from the
-first sign-off run with the extracted first integrator. The table holds every
+first sign-off run with the extracted first integrator, and cases 23 and 24
+from a review of that landing, which read the changed netlists, benches and
+configurations and ran the whole modulator in held-out sequences. The table holds every
 fault that was shown with a failing case, the fix taken, and the bench or run
 that covers it now. Where the part that a case concerns does not exist yet,
 the case stands in ``signoff/pending`` and the cover named here comes with
@@ -206,9 +208,38 @@ that part.
      - In sleep, the first integrator's pbias and vcn form a latch through
        XMvcns and XMprefk that the minimum ties do not break. A mismatch
        sample of the wake bench on the extracted netlist started from it
-       with 586 uA of sleep current.
+       with 586 uA of sleep current, and the sleeping modulator started from
+       that state at slow drew 411 uA.
      - serious, sleep current
-     - Hold prx at vdd in sleep, so that XMprefk cannot conduct. Tried on
-       the operating point only, and not in the design yet. The second
-       integrator has the same loop and was not checked.
-     - none yet; listed in ``signoff/pending`` as sleep_latch
+     - prx is tied to vdd in sleep in both integrators, so that XMprefk has
+       no source below its gate. Every loop through two tied gate lines in
+       both integrators, the bias cell and the quantizer was listed, and no
+       other one closes.
+     - ``sleep`` sequence 3 (both integrators started latched) at every
+       corner and on the six mismatch samples, rows ``sleep_current`` and
+       ``sleep_current_mismatch``; the wake after it, row
+       ``wake_after_sleep``
+   * - 23
+     - The clock gate takes enable only while its clock is low. With the
+       clock stopped high and enable then lowered, the gated clock stays high,
+       the StrongARM's clocked tail fights its sleep tie and the SR latch can
+       turn a NAND pull-up on against its tie. The gate's latch can also
+       power up open with enable low and the clock idling high. With the
+       former clocking cell, the ``sleep`` bench at fast drew 126 uA after
+       the clock stopped high and 370 uA after such a power-up.
+     - serious, sleep current in an allowed sequence
+     - An and2_4 after the gate forces the quantizer's clock low while enable
+       is low. The README states that the clock may stop at either level.
+     - ``sleep`` sequences 1 (clock stopped high), 4 and 5 (power-up with
+       the clock high and the gate's latch open or closed), rows
+       ``sleep_current`` and ``sleep_current_mismatch``; the wake after
+       sequence 1, row ``wake_after_sleep``
+   * - 24
+     - The landed continuous-integration run took 95 minutes on the slower
+       host against the 120 minutes after which a submission does not land,
+       before the model, the decimator bench and the routed flow are added.
+       Device evaluation is 65% of a modulator run.
+     - serious, landing
+     - CPU_FIX_PLACEHOLDER
+     - the CPU-time table of the design notes, from one run of each bench
+       before and after on one host; the clean-clone run recorded there

@@ -183,12 +183,12 @@ The hysteresis is an upper bound set by the ramp's step of 50 uV a cycle. The fl
 
 ### Clock gate and reset sequencing
 
-The clocking cell gates clk_in with sky130_fd_sc_hd__dlclkp_4, which drives the quantizer's clock directly, and holds both integrators in reset until the bias is good. The sequencer is a shift register of seven dfrtp_1 flip-flops, every one clocked by the gated clock. The first stage takes a constant one from a conb_1 tie cell, and reset is the last stage inverted by an inv_4, which drives the 200 fF of reset switch gates in both integrators.
+The clocking cell gates clk_in with sky130_fd_sc_hd__dlclkp_1, whose output an and2_4 with enable drives to the quantizer, and holds both integrators in reset until the bias is good. The AND keeps the quantizer's clock low in sleep whatever the level at which clk_in stopped (see Sleep state). The sequencer is a shift register of seven dfrtp_1 flip-flops, every one clocked by the gated clock. The first stage takes a constant one from a conb_1 tie cell, and reset is the last stage inverted by an inv_4, which drives the 200 fF of reset switch gates in both integrators.
 
 | Port | Direction | Function |
 |---|---|---|
 | clk_in | input | clock from outside |
-| enable | input | high converts, low gates the clock off and clears the sequencer |
+| enable | input | high converts, low forces the gated clock low and clears the sequencer |
 | bgood | input | from the bias cell, high once the bias current is up |
 | clk | output | gated clock to the quantizer |
 | reset | output | high holds both integrators with their capacitors shorted |
@@ -229,7 +229,7 @@ The seven flip-flops run for the whole conversion, so the cell draws 2.6 to 4.0 
 
 - The trapezoidal rule flipped the StrongARM's regeneration once the steps grew to about 70 ps, even with 47 mV at the latch. The quantizer, modulator and wake benches use Gear integration.
 - With the SR latch loading the StrongARM directly, the state-dependent input capacitance of the latch gave millivolts of hysteresis. Two inverters on each side isolate it, and the hysteresis is now below the bench's resolution.
-- dlclkp_1 followed by clkbuf_4 took 0.58 ns at slow against the 0.5 ns budget of the clock path. dlclkp_4 alone takes 0.3 ns.
+- dlclkp_1 followed by clkbuf_4 took 0.58 ns at slow against the 0.5 ns budget of the clock path. dlclkp_4 alone took 0.3 ns. The and2_4 that now forces the clock low in sleep adds 0.12 ns to the quantizer's delay at slow.
 - The falling edge to bit took up to 1.04 ns at slow. Wider clock-phase inverters and a wider slave pass gate bring it to 0.90 ns.
 - bit and bit_b crossed at 1.0 V. A 3 um driver PMOS, down from 4 um, moves the crossing to 0.82 to 0.86 V at typical.
 - The first sequencer, a ripple counter of dfrbp_1 flip-flops that released reset on the 24th gated edge, was cleared only by enable low. At a power-up with enable already high it came up in any state. Its done flag could power up set, so reset never rose and the DAC1 reference of the first integrator was never held, and other states released reset after 1 to 23 edges, before the bias had settled. The quantizer bench held enable low for its first 20 ns to avoid this. Every flip-flop is now cleared while enable AND bgood is low, and bgood is low from the start of any supply ramp.
@@ -245,7 +245,44 @@ With enable low every bias current is off, and each cell ties the nodes that wou
 
 The sleeping modulator (the modulator bench with enable and the clock held low, in a private copy) was solved at gmin 1e-12 and 1e-9 at every corner. It converges without gmin stepping, source stepping or the transient fallback, and every node agrees within 10 mV between the two runs except two that a conducting device holds only in weak inversion: the inner node of the SR latch's NAND stack (150 to 205 mV apart) and, at slow and slow_hot, the DAC2 switch node of integrator2 (143 mV and 34 mV), whose switch sees a gate drive below its threshold when the input sits at 1.15 V. Both sit between rails and neither feeds an analog state at wake. The supply current of that operating point is 4.9 nA at typical, 0.4 nA at slow, 14 nA at slow_hot and 0.92 uA at fast. At fast, a copy with a supply for each cell puts 0.48 uA in the quantizer and 0.22 and 0.21 uA in the two integrators, whose largest devices (the lvt top sources among them) are off with the whole supply across them, against 7 nA in the bias cell and 3 nA in the clocking cell. The sleep state was checked again with the common-mode trim in place. The `wake` bench prints the sleep current from a transient at every corner.
 
-The sleeping first integrator is not bistable-free, and this is not repaired yet. In the clean-clone CI run of commit 18d92c8 (2026-12-21 from 14:04 UTC), the `wake` bench's mismatch sample 4 at typical started from an operating point that draws 586 uA with enable low, against 0.17 to 0.19 uA in the other five samples. In that state pbias sits at 0.27 V and vcn at 1.08 V. The top-source copy XMvcns then drives vcn high against its minimum tie, and vcn turns on XMprefk, which sinks pbias through the tie of prx to vss against the minimum tie of pbias. The loop holds itself. Sample 3, solved from a node set at that state, stays there with 621 uA, so the second state exists beside the intended one and the solver's start picks between them. A copy of sample 4 in which prx is held at vdd in sleep, by a PMOS tie on enable in place of the NMOS tie on enable_b, solves to 5 nA from either start, because XMprefk then has no source below its gate. That change is not in the design yet and is listed in signoff/pending as sleep_latch. The second integrator has the same loop (XMvcns, XMprefk and the tie of prx to vss), and it was not checked.
+### One sleeping state
+
+Each tie is a minimum device, so a loop of two tied gate lines that hold each other on would win against the ties. Every such loop was listed from the netlists of both integrators, the bias cell and the quantizer: a PMOS gate line that, pulled low, turns on a PMOS that raises an NMOS gate line against its tie, whose NMOS in turn pulls the first line low, possibly through further devices. A switch-level search of the sleeping modulator, in which a tie never wins by strength, found the same list. One loop closed, the same in both integrators. A low pbias turns on XMvcns, which pulls vcn high against its tie, and vcn turns on XMprefk, which pulled pbias low through prx while prx was tied to vss. Every other candidate ends at a source that sleep holds at the wrong rail (cmtail and dctail are tied high) or at a gate line that only the bias cell's copies can raise (ibias, idac), and those copies have their supply cut in sleep. In the bias cell every chain needs ptail low, which only XMnc can do, and its gate can rise only through the cut supply. The quantizer's SR latch and master latch are feedback loops through one tied line each, forced to zero by a tie that overcomes the loop's pull-up; a source swept on srq and on m1 found only that state at every corner.
+
+prx is therefore tied to vdd by a PMOS on enable in both integrators, so XMprefk has no source below its gate in sleep. A source swept on pbias shows the current that the cell returns falling monotonically to a single zero at vdd, in both integrators at every corner and in eight mismatch seeds at typical. Before the change the first integrator had a second stable state at slow, and at typical its margin was 1.33 uA, which three of the eight seeds overcame. The tie is off in operation and leaks at most 2.7 nA into prx at fast. The change moved the first integrator's loop figures at typical by at most 0.27 degrees (pm_cm 77.14 to 76.86 degrees), through the wiring of the redrawn cell, and left the wake bench's figures at the four corners unchanged to the printed digits.
+
+The check was a private copy of the `wake` deck with the extracted first integrator, enable and the clock held low from time zero, each start solved as an operating point and run for 1 us of transient, with the supply current taken as the mean of the last 100 ns:
+
+| Corner | Intended start, before / after | Loop of integrator1 latched, before / after |
+|---|---|---|
+| typical | 4.86 nA / 4.86 nA | 4.86 nA / 4.86 nA |
+| slow | 0.43 nA / 0.44 nA | 411.3 uA / 0.44 nA |
+| slow_hot | 14.0 nA / 14.0 nA | 14.0 nA / 14.0 nA |
+| fast | 0.916 uA / 0.916 uA | 0.916 uA / 0.916 uA |
+| typical, mismatch seed 6 | 5.17 nA / 5.17 nA | 621.5 uA / 5.17 nA |
+
+The loop of the second integrator latched at no corner, even before the change, and the quantizer's latches started at one returned to zero.
+
+### Clock stopped high
+
+The clock gate sky130_fd_sc_hd__dlclkp takes enable only while its clock is low, and its output is its latch AND the clock. A clock that stopped high before enable fell therefore left the quantizer clocked through the whole sleep. The StrongARM's clocked tail then fought its sleep tie, and the SR latch could turn a NAND pull-up on against its tie. The gate's latch can also power up open with enable low and the clock idling high. An and2_4 after the gate now forces the quantizer's clock low while enable is low, whatever the level at which the clock stopped. It stands after the gate, so that a rising enable still starts the clock on a whole pulse. The gate itself is now a dlclkp_1, which drives only the AND, and the quantizer's delay_ns at slow rose from 0.834 to 0.951 ns (`signoff sim` of `quantizer` before and after the change).
+
+With the former clocking cell, a private copy of the `sleep` bench at fast drew 126 uA after the clock stopped high (sequence 1) and 370 uA after a power-up with the gate's latch open (sequence 4), against 0.917 uA with the AND in place.
+
+### The sleep bench
+
+The `sleep` bench runs the whole modulator into sleep along every path that the review found, and prints the mean supply current over the last 0.5 us of sleep (sleep_ua). Input is 0.1 of full scale.
+
+| sequence | How sleep is entered |
+|---|---|
+| 0 | enable rises, the channel converts until the clock stops low at cycle 20, and enable falls at cycle 22 |
+| 1 | the same with the clock stopped high |
+| 2 | asleep from time zero with the clock stopped low, started from the intended sleeping state |
+| 3 | the same, started with the bias loop of both integrators latched on (pbias 0.27 V, vcn 1.08 V) |
+| 4 | the supply ramps from 0 V in 0.5 us with enable low and the clock high, the clock gate's latch starting open |
+| 5 | the same with the latch starting closed |
+
+ngspice takes no expression in a node set, so the latched starts are initial conditions that the operating point holds and the transient releases at time zero. The first integrator's inner nets are labelled in its layout for that, so that the extracted netlist keeps their names. With rewake=1, enable rises again after the sleep window with the clock running, and the bench prints wake_us from that edge as the `wake` bench does. The sleep window then ends 10 ns before that edge, because the edge couples charge into the supply through the gates it drives. The project rows `sleep_current` (every corner) and `sleep_current_mismatch` (the six samples of the wake rows) hold every sequence below 2 uA, a limit set from the sleep current with the clock stopped low, 1.23 uA at fast in the landed design. Their floor of -0.1 uA allows for the charge that the nodes still return as they settle. The row `wake_after_sleep` holds the wake after sequences 1 and 3 within the 2 us of the wake row, at slow, where the loop held itself on before the repair.
 
 ## Crossed corners
 
