@@ -6,6 +6,12 @@ modulator: fraction of ones at a DC input, from sleep
 * one long step across the gated clock's edge, which a 1 ns limit still allowed at fast.
 .option method=gear
 
+* Solve with KLU, a quarter cheaper than the sparse solver, with every decision the same up to the
+* first near tie. Its operating point can take gmin or source stepping, and at slow it falls into
+* the latched sleep state of the first integrator, which enable clears before cycle 32. Leave
+* bypass off: within 26 cycles it moved v2 by up to 20 mV from a run under a 0.1 ns limit.
+.option klu
+
 .control
 save v(mismatch) v(clk) v(enable) v(bit) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)
 run

@@ -36,6 +36,9 @@ xint2 v1p v1n v2p v2n v2p v2n vg2p vg2n cm2 cm2 bit bit_b reset2 enable vcm ib2 
 * sink the quantizer bias current
 xlq ibq ibq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* Solve with KLU, which gave the same offset at a quarter less CPU time
+.option klu
+
 .control
 save v1p v1n
 echo "transient, 3.1 us"
