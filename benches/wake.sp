@@ -11,10 +11,15 @@ wake: enable to the first valid bit
 .param clock_stop={clock_delay > 0 ? 3.25*period : 1}
 .param clock_restart={clock_delay > 0 ? (4 + clock_delay)*period + period/4 : 2}
 
-.tran 0.5n {104.5*period}
+* Stop 60.5 periods after enable. A wake at the 2 us limit still leaves the ten settled periods of
+* the final window, with nine to spare.
+.tran 0.5n {64.5*period}
 * Use Gear integration and a 0.5 ns step limit. The StrongARM can settle the wrong way inside
 * one long step across the gated clock's edge, which a 1 ns limit still allowed at fast.
 .option method=gear
+
+* Keep the sparse solver. KLU reached the sleeping operating point through gmin stepping, and at
+* slow it fell into the latched sleep state (411 uA), which would move wake_us and sleep_ua.
 
 .control
 save v(clk) v(enable) v(xmod.reset) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)
