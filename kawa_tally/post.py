@@ -10,6 +10,7 @@ from . import measure, raw
 
 FIRST_CYCLE = 32
 CYCLES = 256
+POWERUP_CYCLES = 128
 COMMON_MODE = 0.9
 FINAL_CYCLES = 10
 DEAD_BAND_MISMATCH = 0.055  # five sigma of the quantizer's trip point over 30 mismatch samples (11.0 mV), hysteresis below 0.05 mV
@@ -40,24 +41,24 @@ def dead_band(flag):
     raise measure.MeasureError("the mismatch switch is neither 0 nor 1 throughout the run")
 
 
-def modulator(folder, vdd):
-    """Fraction of ones over cycles 32 to 287, with the decisions against v2, the power and the swing there."""
+def modulator(folder, vdd, cycles=CYCLES):
+    """Fraction of ones over the cycles counted from cycle 32, with the decisions against v2, the power and the swing there."""
     nodes = ["v(xmod.v1p)", "v(xmod.v1n)", "v(xmod.v2p)", "v(xmod.v2n)"]
     time, traces = raw.read(folder / "modulator.raw", ["v(clk)", "v(enable)", "v(bit)", "i(vsup)", "v(mismatch)", *nodes])
     enable = measure.rising_edges(time, traces["v(enable)"], vdd / 2)[0]
     edges = measure.rising_edges(time, traces["v(clk)"], vdd / 2)
     edges = edges[edges > enable]
-    raw.figure("ones", measure.ones_fraction(time, traces["v(bit)"], edges, FIRST_CYCLE, CYCLES, vdd / 2))
+    raw.figure("ones", measure.ones_fraction(time, traces["v(bit)"], edges, FIRST_CYCLE, cycles, vdd / 2))
     difference = traces["v(xmod.v2p)"] - traces["v(xmod.v2n)"]
     raw.figure("wrong_decisions", measure.wrong_decisions(time, traces["v(bit)"], difference, edges,
-                                                          FIRST_CYCLE, CYCLES, vdd / 2,
+                                                          FIRST_CYCLE, cycles, vdd / 2,
                                                           dead_band(traces["v(mismatch)"])))
-    window = edges[FIRST_CYCLE:FIRST_CYCLE + CYCLES + 1]
+    window = edges[FIRST_CYCLE:FIRST_CYCLE + cycles + 1]
     current = measure.cycle_means(time, -traces["i(vsup)"], window).mean()
     raw.figure("power_mw", current * vdd * 1e3)
 
     # Swing and common modes over the same window
-    inside = (time >= edges[FIRST_CYCLE]) & (time <= edges[FIRST_CYCLE + CYCLES])
+    inside = (time >= edges[FIRST_CYCLE]) & (time <= edges[FIRST_CYCLE + cycles])
     for node in nodes:
         side = node[7:-1]
         raw.figure(f"{side}_peak_v", measure.peak_deviation([traces[node][inside]], COMMON_MODE))
@@ -65,6 +66,11 @@ def modulator(folder, vdd):
         sides = [traces[f"v(xmod.{stage}{side})"][inside] for side in ("p", "n")]
         raw.figure(f"{stage}_peak_v", measure.peak_deviation(sides, COMMON_MODE))
         raw.figure(f"{stage}_cm_v", float(np.mean((sides[0] + sides[1]) / 2)))
+
+
+def powerup(folder, vdd):
+    """The modulator's figures over cycles 32 to 159 after a supply ramp."""
+    modulator(folder, vdd, POWERUP_CYCLES)
 
 
 def wake(folder, vdd):
@@ -114,6 +120,7 @@ def bias_loop(folder, vdd):
 
 BENCHES = {
     "modulator": modulator,
+    "powerup": powerup,
     "wake": wake,
     "integrator1_loops": integrator_loops("integrator1_loops"),
     "integrator2_loops": integrator_loops("integrator2_loops"),

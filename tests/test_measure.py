@@ -386,6 +386,53 @@ def test_margin_rejects_bad_loops():
         measure.middlebrook(loop, loop[:100])
 
 
+# Power-up window
+
+def modulator_run(cycles, flipped=()):
+    """Traces of a modulator run as its raw file holds them, with the quantizer input flipped at some edges."""
+    time, clock, bits, difference = quantizer_input([1, 1, 1, 0], cycles)
+    for k in flipped:
+        difference[at_edge(time, k)] *= -1
+    enable = np.where(time > 0.2 * PERIOD, 1.8, 0.0)
+    level = np.full_like(time, 0.9)
+    return time, {
+        "v(clk)": clock, "v(enable)": enable, "v(bit)": bits, "i(vsup)": np.full_like(time, -0.6e-3),
+        "v(mismatch)": np.zeros_like(time), "v(xmod.v1p)": level, "v(xmod.v1n)": level,
+        "v(xmod.v2p)": level + difference / 2, "v(xmod.v2n)": level - difference / 2,
+    }
+
+
+def post_figures(monkeypatch, capsys, bench, run):
+    from kawa_tally import post
+    monkeypatch.setattr(raw, "read", lambda path, names: (run[0], {name: run[1][name] for name in names}))
+    monkeypatch.setenv("SIGNOFF_DIR", "unused")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    status = post.main([bench])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    return status, printed
+
+
+def test_powerup_counts_128_cycles_after_32(monkeypatch, capsys):
+    run = modulator_run(300, flipped=[100, 200])
+    status, printed = post_figures(monkeypatch, capsys, "powerup", run)
+    assert status == 0
+    assert float(printed["ones"]) == pytest.approx(0.75)
+    assert int(printed["wrong_decisions"]) == 1
+    status, printed = post_figures(monkeypatch, capsys, "modulator", run)
+    assert status == 0
+    assert int(printed["wrong_decisions"]) == 2
+
+
+def test_powerup_window_fits_a_short_run(monkeypatch, capsys):
+    run = modulator_run(170)
+    status, printed = post_figures(monkeypatch, capsys, "powerup", run)
+    assert status == 0
+    assert float(printed["ones"]) == pytest.approx(0.75)
+    status, printed = post_figures(monkeypatch, capsys, "modulator", run)
+    assert status == 1
+    assert "ones" not in printed
+
+
 # Raw files
 
 def test_truncated_raw_fails(bitstream, tmp_path):
