@@ -20,10 +20,14 @@ powerup: conversion after a supply ramp with enable tied high
 .ic v(xmod.xclocking.xcount6.a_1108_47#)={0.3*released} v(xmod.xclocking.xcount6.a_1283_21#)={0.3*(1-released)} v(xmod.xclocking.xcount6.a_761_289#)={0.3*released} v(xmod.xclocking.xcount6.a_543_47#)={0.3*(1-released)}
 .ic v(xmod.xclocking.xdone.a_1108_47#)={0.3*released} v(xmod.xclocking.xdone.a_1283_21#)={0.3*(1-released)} v(xmod.xclocking.xdone.a_761_289#)={0.3*released} v(xmod.xclocking.xdone.a_543_47#)={0.3*(1-released)}
 
-.tran 0.5n {296.5*period} uic
+* Run to three periods past the 161st rising edge after enable, for 128 bits after 32
+.tran 0.5n {168.5*period} uic
 * Use Gear integration and a 0.5 ns step limit. The StrongARM can settle the wrong way inside
 * one long step across the gated clock's edge, which a 1 ns limit still allowed at fast.
 .option method=gear
+
+* Solve with KLU, as the modulator bench does. Every node starts at 0 V, so no operating point is solved.
+.option klu
 
 .control
 save v(mismatch) v(clk) v(enable) v(bit) v(xmod.reset) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)
