@@ -7,9 +7,8 @@ modulator: fraction of ones at a DC input, from sleep
 .option method=gear
 
 * Solve with KLU, which took 22 to 38% less CPU time than the sparse solver and made the same
-* decisions up to the first near tie. Its operating point can need gmin or source stepping, and at
-* slow it finds a second sleep state drawing 411 uA, which enable leaves well before cycle 32.
-* Leave bypass off: within 26 cycles it moved v2 by up to 20 mV from a run under a 0.1 ns limit.
+* decisions up to the first near tie. Its operating point can need gmin or source stepping. Leave
+* bypass off: within 26 cycles it moved v2 by up to 20 mV from a run under a 0.1 ns limit.
 .option klu
 
 .control

@@ -47,6 +47,9 @@ sleep: supply current in sleep after each way of entering it
 .tran {step} {sleep_end + (rewake ? 80*period : 0)}
 .option method=gear
 
+* Solve with KLU, as the wake bench does, and leave bypass off
+.option klu
+
 .control
 save v(clk) v(enable) v(xmod.reset) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)
 run
