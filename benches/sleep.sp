@@ -7,7 +7,7 @@ sleep: supply current in sleep after each way of entering it
 * from the intended sleeping state. 3: the same, started with every bias loop that could hold
 * itself on in sleep latched on. 4 and 5: the supply ramps with enable low and the clock high, the
 * clock gate's latch starting open (4) or closed (5). With rewake=1 enable rises once more after
-* the sleep window, with the clock running, and the run goes on until the channel is valid.
+* the sleep window, with the clock running, and the run goes on for 64 cycles.
 .param sequence=0
 .param rewake=0
 .param converting={sequence <= 1}
@@ -44,7 +44,7 @@ sleep: supply current in sleep after each way of entering it
 * settle the wrong way inside one long step across the gated clock's edge, which a 1 ns limit
 * still allowed at fast. With the clock held, 5 ns is enough.
 .param step={converting || rewake ? 0.5n : 5n}
-.tran {step} {sleep_end + (rewake ? 80*period : 0)}
+.tran {step} {sleep_end + (rewake ? 64*period : 0)}
 .option method=gear
 
 * Solve with KLU, as the wake bench does, and leave bypass off
