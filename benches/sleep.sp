@@ -49,6 +49,10 @@ sleep: supply current in sleep after each way of entering it
 
 * Solve with KLU, as the wake bench does, and leave bypass off
 .option klu
+* Step gmin in spice3's way when Newton fails on the sleeping operating point. KLU's own dynamic
+* gmin and source stepping failed on some corners and samples, which left ngspice's transient
+* fallback, and that can leave latches unsettled.
+.option gminsteps=100 srcsteps=100
 
 .control
 save v(clk) v(enable) v(xmod.reset) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)

@@ -21,6 +21,10 @@ wake: enable to the first valid bit
 * Solve with KLU, and leave bypass off: at typical bypass read wake_us two periods late and
 * sleep_ua 4 to 16% low.
 .option klu
+* Step gmin in spice3's way when Newton fails on the sleeping operating point. KLU's own dynamic
+* gmin and source stepping failed on some corners and samples, which left ngspice's transient
+* fallback, and that can leave latches unsettled.
+.option gminsteps=100 srcsteps=100
 
 .control
 save v(clk) v(enable) v(xmod.reset) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) i(vsup)

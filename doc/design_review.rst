@@ -240,6 +240,11 @@ that part.
        before the model, the decimator bench and the routed flow are added.
        Device evaluation is 65% of a modulator run.
      - serious, landing
-     - CPU_FIX_PLACEHOLDER
+     - KLU in every transient bench but dac1, shorter own windows (powerup,
+       wake), and time-outs from the slowest host with patience 1. The
+       benches of the landed configuration now cost 0.61 of their former CPU
+       time, and 0.75 with the new sleep bench. The half aimed at is out of
+       reach without bypass, which moved v2 by 15 to 23 mV from a 0.1 ns
+       run; this stands in ``signoff/pending`` as run_cost.
      - the CPU-time table of the design notes, from one run of each bench
        before and after on one host; the clean-clone run recorded there

@@ -106,11 +106,11 @@ Run the measurement tests, the layout, and the whole sign-off: first `signoff/in
 
 ## Layout
 
-The first integrator is drawn by `layout/integrator1.py`, which places every device from its own tables and writes one Magic script. Its area is 604 um by 140 um (84,637 um2, the figure integrator1.area_um2 of `signoff run signoff/integrator1.toml` of 2026-12-21 14:04 UTC, which ended in SIGNOFF PASS). The plot below is drawn by the same script from the shapes it hands to Magic.
+The first integrator is drawn by `layout/integrator1.py`, which places every device from its own tables and writes one Magic script. Its area is 605 um by 140 um (84,833 um2, the figure integrator1.area_um2 of `signoff run signoff/integrator1.toml` of 2026-12-22 01:29 UTC, which ended in SIGNOFF PASS). The plot below is drawn by the same script from the shapes it hands to Magic.
 
 ![integrator1 layout](doc/integrator1_layout.png)
 
-One metal2 channel runs the length of the cell and carries every net on its own track, with every port labelled at its right end. The NMOS devices and C1 sit below the channel, and the PMOS devices, the resistors and the smaller capacitors above it, so that each terminal reaches its track by one metal3 drop. The input pair is a single ABBA array with dummies, the DAC1 sink, its reference and the copy that feeds the PMOS reference are a common-centroid ABCCBA array of separate units with dummies, and the DAC1 source and its reference an ABBA array. The four Rin units of each side are interleaved with the other side's, and the eight C1 units stand in the order PNNPPNNP. The extracted netlist keeps the capacitance of the wiring but no wire resistance.
+One metal2 channel runs the length of the cell and carries every net on its own track, with every port labelled at its right end and every inner net at its left end, so that benches can reach inner nets of the extracted netlist by their schematic names. The NMOS devices and C1 sit below the channel, and the PMOS devices, the resistors and the smaller capacitors above it, so that each terminal reaches its track by one metal3 drop. The input pair is a single ABBA array with dummies, the DAC1 sink, its reference and the copy that feeds the PMOS reference are a common-centroid ABCCBA array of separate units with dummies, and the DAC1 source and its reference an ABBA array. The four Rin units of each side are interleaved with the other side's, and the eight C1 units stand in the order PNNPPNNP. The extracted netlist keeps the capacitance of the wiring but no wire resistance.
 
 ## Layout of the repository
 

@@ -177,7 +177,7 @@ The preamp is an lvt pair (W=4 L=0.25) with 20 kOhm loads and a 28.5 uA tail, wi
 | quantizer supply (uA) | 32.8 | 29.0 | 28.4 | 38.0 |
 | clocking supply (uA) | 3.12 | 2.63 | 2.73 | 4.00 |
 
-The figures come from `quantizer` at each corner with the 0.5 ns step limit of the benches with the quantizer.
+The figures come from `quantizer` at each corner with the 0.5 ns step limit of the benches with the quantizer, before the clocking cell forced its clock low in sleep. The AND that does that adds 0.12 ns to delay_ns at slow (0.951 ns).
 
 The hysteresis is an upper bound set by the ramp's step of 50 uV a cycle. The flips occurred at +26 and -26 uV. Falling clock edge to bit takes 0.85 to 0.90 ns at slow, within the 1 ns of the excess-delay budget.
 
@@ -384,17 +384,39 @@ In private copies of the `wake` deck the 1 ns limit agreed with a 0.1 ns run dec
 
 Note that the length of the step across the gated clock's edge is no safe criterion, because a 68 ps step went wrong at fast once the circuit had changed. A change to the clocking, quantizer or integrator cells needs the comparison with a 0.1 ns run again.
 
+KLU was checked the same way, on the circuits with the AND in the clocking cell and before the sleep repair of the integrators, in private copies of the `modulator` deck run four at a time. Each candidate is compared decision by decision from edge 16 with a run under a 0.1 ns limit on the sparse solver, to the first near tie (v2 of the two runs at that edge in brackets), and each run's own decisions are checked against the sign of its v2 beyond 5 mV.
+
+| Corner, input | Settings | Against the 0.1 ns run | Wrong against own v2 | CPU (s) |
+|---|---|---|---|---|
+| typical, -0.5 | KLU | same to a tie at edge 83 (+1.7 / -0.8 mV) | 0 | 199 |
+| typical, -0.5 | KLU, bypass | parted at edge 26 (-4.9 / +17.9 mV) | 0 | 172 |
+| typical, 0 | KLU | mirror image from a start-up tie, to a tie at edge 28 (-1.8 / -2.2 mV) | 0 | 210 |
+| typical, 0 | KLU, bypass | same to a tie at edge 28 (-1.8 / +2.2 mV) | 0 | 164 |
+| typical, 0.5 | sparse | same to a tie at edge 77 (+4.5 / -1.4 mV) | 0 | 295 |
+| typical, 0.5 | KLU | same to a tie at edge 77 (+4.5 / -1.3 mV) | 0 | 229 |
+| typical, 0.5 | KLU, bypass | parted at edge 26 (+2.9 / -20.3 mV) | 0 | 152 |
+| fast, -0.5 | sparse | same to a tie at edge 118 (+1.5 / -1.9 mV) | 0 | 468 |
+| fast, -0.5 | KLU | same to a tie at edge 118 (+1.5 / -3.5 mV) | 0 | 295 |
+| fast, -0.5 | KLU, bypass | parted at edge 21 (-5.2 / +15.4 mV) | 0 | 197 |
+| fast, 0 | KLU | same to a tie at edge 40 (+4.4 / -0.4 mV) | 0 | 302 |
+| fast, 0 | KLU, bypass | same to a tie at edge 40 (+4.4 / -6.9 mV) | 0 | 199 |
+| fast, 0.5 | sparse | same to a tie at edge 69 (+4.5 / -6.4 mV) | 0 | 435 |
+| fast, 0.5 | KLU | same to a tie at edge 69 (+4.5 / -6.4 mV) | 0 | 315 |
+| fast, 0.5 | KLU, bypass | parted at edge 21 (+4.3 / -14.8 mV) | 0 | 204 |
+
+The 0.1 ns runs took 752 to 843 s each. KLU made the same decisions as the sparse solver to ties at edges 125 (typical, 0.5), 126 (fast, -0.5) and 189 (fast, 0.5), and stayed within about 1 mV of the 0.1 ns runs' v2 before their first tie, while bypass drifted 15 to 23 mV away within 26 cycles. None of these runs fell back to a transient operating point. KLU reached the sleeping operating point directly at typical -0.5, through dynamic gmin stepping at fast and slow, and through source stepping after gmin stepping failed at typical 0 and 0.5 and at slow_hot. In the whole sign-off run that followed (make test, 2026-12-22 from 01:29 UTC), three KLU runs reached their operating point only through ngspice's transient fallback, after dynamic gmin stepping, true gmin stepping and source stepping had failed: the modulator at slow_hot and -0.5, and sleep sequences 0 and 2 of mismatch sample 6. The sparse solver solved the same three decks directly, and spice3 gmin stepping with 100 steps (`.option gminsteps=100 srcsteps=100`) solved them with KLU, so the modulator, wake and sleep benches set that option. Before the sleep repair, KLU's operating point at slow was the latched sleep state that the repair removed. At typical, 0.5 and six mismatch samples, KLU gave ones of 0.746 to 0.75, no wrong decision and 1.131 to 1.166 mW. After the first tie the v1 and v2 peaks depend on the way each tie went: at fast and 0.5, the 0.1 ns run reads 0.202 and 0.189 V, KLU 0.200 and 0.181 V, and the sparse solver under the 0.5 ns limit 0.176 and 0.145 V.
+
 ### Power-up, wake and a late clock
 
-The `powerup` bench ramps the supply from 0 V in 0.5 us with enable rising along with it, from every node at 0 V, and counts the bits as the `modulator` bench does. Initial conditions on the storage nodes of the clocking cell's seven flip-flops force their power-up state: with released=1 every stage comes up set, so reset would stay low from the start, and with released=0 every stage comes up clear. In a private copy of the run at slow with its reset saved, reset sat at 0.19 V at 300 ns into the ramp with released=1 against 0.46 V with released=0, so the forcing takes hold, and in both cases the clear from bias-good had raised reset to the supply by 500 ns. Both cases then convert (ones 0.75 at typical and at slow, no wrong decision), held by the project rows `powerup_released`, `powerup_cleared` and `powerup_decisions`.
+The `powerup` bench ramps the supply from 0 V in 0.5 us with enable rising along with it, from every node at 0 V, and counts 128 bits after cycle 32, with the decisions against v2 checked as in the `modulator` bench. Initial conditions on the storage nodes of the clocking cell's seven flip-flops force their power-up state: with released=1 every stage comes up set, so reset would stay low from the start, and with released=0 every stage comes up clear. In a private copy of the run at slow with its reset saved, reset sat at 0.19 V at 300 ns into the ramp with released=1 against 0.46 V with released=0, so the forcing takes hold, and in both cases the clear from bias-good had raised reset to the supply by 500 ns. Both cases then convert (ones 0.75 at typical and at slow, no wrong decision), held by the project rows `powerup_released`, `powerup_cleared` and `powerup_decisions`.
 
 The `wake` bench can hold its clock low from a quarter period after the third sleeping edge until clock_delay periods after enable (parameter clock_delay). The reset count then starts at the first edge after the restart, not at bias-good. With clock_delay = 20, which puts the first edge 1.0 us after enable, wake_us is 1.367 us at typical, slow and fast and 1.416 us at slow_hot (the whole `signoff run` of 2026-12-21 07:17 UTC, and the same in the clean-clone CI run of 09:36 UTC), held by the project row `wake_late_clock`. The README therefore states that the clock must run within 1 us of enable.
 
-The `wake` bench raises enable after four sleeping cycles (enable_time of four periods) with input_fraction 0.1 and runs 100 cycles. A clock period counts as valid when its mean supply current lies within 2% of the mean of the last ten periods, the mean common modes of both integrators lie within 10 mV of 0.9 V, and the integrators' reset is low for the whole period. The bit decided at the edge that opens the first period of the lasting valid run is delivered half a period later, and that time from enable is wake_us. Without the reset condition the bench read 0.68 to 0.88 us, before the integrators even start, because the supply current and the common modes settle during reset. With it, the bench reads 0.928 us at typical, 1.025 us at slow, 1.074 us at slow_hot and 0.830 us at fast, and 0.928 to 0.977 us over the six mismatch samples at typical (the same run). The sleep current before enable, with the clock running, is 0.18 uA at typical, 0.11 uA at slow, 0.14 uA at slow_hot and 1.23 uA at fast.
+The `wake` bench raises enable after four sleeping cycles (enable_time of four periods) with input_fraction 0.1 and runs until 60.5 periods after enable. A clock period counts as valid when its mean supply current lies within 2% of the mean of the last ten periods, the mean common modes of both integrators lie within 10 mV of 0.9 V, and the integrators' reset is low for the whole period. The bit decided at the edge that opens the first period of the lasting valid run is delivered half a period later, and that time from enable is wake_us. Without the reset condition the bench read 0.68 to 0.88 us, before the integrators even start, because the supply current and the common modes settle during reset. With it, the bench reads 0.928 us at typical, 1.025 us at slow, 1.074 us at slow_hot and 0.830 us at fast, and 0.928 to 0.977 us over the six mismatch samples at typical (the same run). The sleep current before enable, with the clock running, is 0.18 uA at typical, 0.11 uA at slow, 0.14 uA at slow_hot and 1.23 uA at fast.
 
 ## First integrator layout
 
-The first integrator is drawn by `layout/integrator1.py` (make layout), which places every device from its own tables and hands one script to Magic. The cell measures 604 um by 140 um (84,637 um2). A metal2 channel with one track per net runs the length of the cell. The NMOS groups and the eight C1 units sit below it, and the PMOS groups, the resistors and the compensation, sense and trim capacitors above it. Each terminal of a group is collected on a metal2 bar beside the diffusion and reaches its track through one metal3 drop, on even slots of 0.7 um below the channel and odd slots above it, so that no two drops meet. Every port, the break ports (fbp, fbn, cmo, cmg) and the probe ports (vgp, vgn) included, is a labelled track that reaches the right edge.
+The first integrator is drawn by `layout/integrator1.py` (make layout), which places every device from its own tables and hands one script to Magic. The cell measures 605 um by 140 um (84,833 um2, `signoff run signoff/integrator1.toml` of 2026-12-22 01:29 UTC). A metal2 channel with one track per net runs the length of the cell. The NMOS groups and the eight C1 units sit below it, and the PMOS groups, the resistors and the compensation, sense and trim capacitors above it. Each terminal of a group is collected on a metal2 bar beside the diffusion and reaches its track through one metal3 drop, on even slots of 0.7 um below the channel and odd slots above it, so that no two drops meet. Every port, the break ports (fbp, fbn, cmo, cmg) and the probe ports (vgp, vgn) included, is a labelled track that reaches the right edge, and every inner net on the channel carries a label without a port at its left end, so that the extracted netlist keeps the schematic's names for them (pbias and vcn among them).
 
 Matching follows the plan. The input pair is one diffusion in the order ABBAABBA with a dummy island at each end, and the DAC1 sink, its reference and the copy that feeds the PMOS reference are 24 separate units in the order ABCCBA, four times, with dummies. The DAC1 source and its reference are an ABBA array with dummies, and the top sources and the CMFB sinks are interleaved the same way. The Rin units of the two sides alternate, with the links of one side on metal2 and of the other on metal3 so that they cross, and the C1 units stand in the order PNNPPNNP. Each group has a substrate or well tap on both sides of its diffusion, because the kit's latch-up rule allows no diffusion farther than 15 um from a tap.
 
@@ -433,20 +455,57 @@ A modulator run of 30 clock cycles at typical took 120 s of CPU time with the sc
 
 ## CPU time
 
-Time per run in the whole `signoff run signoff/kawa_tally.toml` of 2026-12-21 07:17 UTC, on 8 cores with one ngspice thread a run, taken from each run folder as the time from the run's command to the end of its log. With no more runs than cores, that is the run's CPU time.
+Every bench that holds the quantizer runs Gear with a 0.5 ns step limit. The modulator, powerup, wake, sleep, quantizer, sequencing and offset benches solve the matrix with KLU (`.option klu`). The noise bench keeps the sparse solver, because KLU breaks .noise, and dac1 and the loop benches keep it because KLU made them slower (dac1 16.7 to 26.5 s, integrator1_loops 6.7 to 14.5 s). No bench uses bypass. The powerup rows count 128 bits after cycle 32, so that bench stops at 168.5 periods instead of 296.5, and the wake bench stops 60.5 periods after enable instead of 100.5, which still leaves the ten-period final window and nine periods more after a wake at the 2 us limit.
 
-| Bench | Runs | One run | All runs |
-|---|---|---|---|
-| modulator | 18 | 298 to 365 s | 5964 s |
-| powerup | 4 | 316 to 334 s | 1308 s |
-| wake | 14 | 101 to 130 s | 1589 s |
-| sequencing | 10 | 34 to 43 s | 389 s |
-| offset | 12 | 8 to 9 s | 98 s |
-| dac1 | 4 | 7 to 27 s | 50 s |
-| quantizer | 1 | 48 s | 48 s |
-| integrator1_loops, integrator2_loops, noise, bias_loop, bias_startup | 4 each | 1 to 13 s | 59 s |
+The table gives the CPU time of one run of each bench at typical (input 0.5 for the modulator and powerup, clock_delay 0 for the wake), from `/usr/bin/time` around `signoff sim` with --samples 0, before (the landed commit 8f1254f, in a second work tree) and after, both run side by side on this session's 8-core host on 2026-12-22 between 00:00 and 01:30 UTC. The modulator and powerup pairs were run twice, and the table gives both pairs. Offset ran two samples and is halved. The all-runs columns multiply one run by the bench's number of runs in the main configuration. The sleep bench is new: its sequences are timed one by one, and its two wake runs are timed with the 80-cycle tail they had then (now 64).
 
-That is 158 CPU-minutes, and the run took 22 minutes of wall time (1309 s in its spec check, 15 s for the planted fault). `signoff run signoff/crossed.toml` of 2026-12-21 08:14 UTC took 5.6 minutes of wall time (337 s in its spec check). Its six quantizer runs, now under the 0.5 ns step limit, reported 192 to 287 s of elapsed time each in their ngspice logs, and its six sequencing runs 80 to 133 s, with the other runs of the same sign-off side by side; the CPU time of these runs was not taken. Under the earlier step limits the crossed-corner run took about 13 CPU-minutes and 2.3 minutes of wall time. The whole of `.ci/run` on a clean clone, in the continuous-integration run of commit b4723ff, took 1440 s (24 minutes) of wall time, inside the 30 minutes it aims at. Hosts of the same machine kind differ in speed. On a slower one, `.ci/run` on a clean clone of commit 19e064e, started at 2026-12-21 08:21 UTC, ran for 61 minutes: its spec check took 3563 s, and 19 of the 22 modulator and powerup runs ran past their 15-minute time-out, so that sign-off ended in SIGNOFF FAIL with no figure from those benches. That host took 171 s for the quantizer bench at slow, run alone, against 48 s in the run of 07:17 UTC, and 192 to 287 s for each crossed-corner quantizer run. Both configurations now triple every time-out (patience = 3). With that, `.ci/run` on a clean clone of commit cf77ca8 with an empty HOME, started at 2026-12-21 09:36 UTC on the same slower host, passed in 65 minutes (3600 s in the main spec check, 251 s in the crossed one): 46 tests passed, the main sign-off ended in SIGNOFF OPEN with 36 of 44 items met and every worst figure equal to that of the run of 07:17 UTC, and the crossed one in SIGNOFF PASS. On such a host the CI exceeds the 30 minutes it aims at. With the first integrator drawn and simulated as extracted, `.ci/run` on a clean clone of commit 18d92c8 with an empty HOME, started at 2026-12-21 14:04 UTC on the slower host, passed in 5702 s (95 minutes): 52 tests passed, `signoff run signoff/integrator1.toml` ended in SIGNOFF PASS, the main sign-off in SIGNOFF OPEN with 36 of 44 items met and the planted fault caught (5225 s in its spec check), and the crossed one in SIGNOFF PASS (351 s). The first modulator runs, under a 2 ns limit and on the circuits of that time, took 150 to 172 s each. The loop benches write the return ratios of both injections, and their post script (`python3 -m kawa_tally.post`) combines them and reads the margins, with the same figures as the former ngspice arithmetic to the printed digits at every corner.
+| Bench | Runs | Before, one run (s) | After, one run (s) | Before, all runs (s) | After, all runs (s) |
+|---|---|---|---|---|---|
+| modulator | 18 | 375.0, 331.0 | 234.0, 242.8 | 6354 | 4291 |
+| powerup | 4 | 361.9, 374.8 | 137.6, 158.8 | 1474 | 593 |
+| wake | 14 | 122.4 | 53.3 | 1714 | 746 |
+| sequencing | 10 | 30.0 | 28.4 | 300 | 284 |
+| offset | 12 | 14.7 | 11.4 | 176 | 137 |
+| dac1 | 4 | 20.3 | 20.2 | 81 | 81 |
+| quantizer | 1 | 46.5 | 40.0 | 46 | 40 |
+| integrator1_loops | 4 | 10.8 | 11.1 | 43 | 44 |
+| integrator2_loops | 4 | 3.6 | 4.1 | 15 | 16 |
+| noise | 4 | 7.2 | 7.8 | 29 | 31 |
+| bias_loop | 4 | 2.2 | 2.0 | 9 | 8 |
+| bias_startup | 4 | 2.5 | 2.6 | 10 | 10 |
+| sleep, sequences 0 and 1 | 20 | | 37.0, 37.0 | | 740 |
+| sleep, sequences 2 to 5 | 40 | | 14.4, 11.1, 9.2, 10.5 | | 452 |
+| sleep, wake after sequences 1 and 3 | 2 | | 126.0, 88.6 | | 215 |
+| total | | | | 10251 | 7688 |
+
+The benches that the landed configuration held cost 0.61 of their former CPU time (6281 s against 10251 s), and with the new sleep bench the main configuration costs 0.75 of the landed one. That misses the half that was aimed at. The modulator bench alone, which the locked rows fix at 18 runs of 290 cycles, takes 4291 s with KLU, 0.42 of the landed total, so the half cannot be reached without making each modulator run about twice as cheap. The attempts:
+
+1. KLU in place of the sparse solver took 22 to 38% less CPU time in the modulator runs and made the same decisions as the sparse solver to the first near tie (see the table below). It is kept.
+2. bypass=1 with KLU took about 35% less again, but within 21 to 26 cycles it moved v2 by 15 to 23 mV from a run under a 0.1 ns limit, while KLU alone stayed within about 1 mV. In the wake bench it read wake_us two periods late (1.1230 against 1.0254 us at typical) and sleep_ua 4 to 16% low, and in the sequencing bench it moved reset_release_ns in the fifth digit. It is used nowhere.
+3. Longer steps, a 1 ns limit or clock-edge breakpoints under a 2 ns limit, were tried on earlier circuits (the step-control table under Whole modulator). Both made decisions against v2 at fast, and even so they would have saved only 19 to 23% of the 0.5 ns limit's Newton iterations in that screen. They were not tried again.
+4. The project's own rows were shortened where the window is not locked: the powerup count (128 bits, 95 to 97 ones in every 128-bit window read, against a margin of 2.56 bits), the wake tail, and the sleep bench's windows.
+
+In a modulator run at typical with KLU, 41,214 accepted time points took 146,426 Newton iterations, and the matrix load was 153 s of 228 s. Of the 562 MOSFET instances evaluated at each iteration, 242 are the clocking cell's standard cells, 196 of them in the seven flip-flops of the sequencer, which keep running after reset falls.
+
+Each bench's time-out is its own minutes, about 1.5 times its slowest run on the slowest host seen (4.7 times this host's time), with patience 1 in all three configurations:
+
+| Bench | Slowest run on this host | Minutes |
+|---|---|---|
+| modulator | 315 s (fast, +0.5) | 38 |
+| powerup | 159 s at typical, plus about 10% at slow | 20 |
+| wake | 93 s with the sparse solver, plus 30% for the corners | 14 |
+| sleep | 126 s (wake after sequence 1) | 15 |
+| quantizer | 47 s (main), 69 s (crossed) | 6, 9 |
+| sequencing | about 60 s at fast (main), 96 s (crossed) | 8, 12 |
+| dac1 | 75 s (crossed slow corner) | 9 |
+| integrator1_loops | 21 s | 3 |
+| other loop benches, noise, bias_startup, offset | 2 to 11 s | 2 |
+
+DRC, LVS and extraction of the first integrator take 18, 4 and 4 s here.
+
+### Earlier runs
+
+Time per run in the whole `signoff run signoff/kawa_tally.toml` of 2026-12-21 07:17 UTC (schematic first integrator), on 8 cores with one ngspice thread a run, taken from each run folder as the time from the run's command to the end of its log: modulator 18 runs of 298 to 365 s, powerup 4 of 316 to 334 s, wake 14 of 101 to 130 s, sequencing 10 of 34 to 43 s, offset 12 of 8 to 9 s, dac1 4 of 7 to 27 s, quantizer 1 of 48 s, and the AC benches 1 to 13 s each. That is 158 CPU-minutes, and the run took 22 minutes of wall time (1309 s in its spec check, 15 s for the planted fault). `signoff run signoff/crossed.toml` of 2026-12-21 08:14 UTC took 5.6 minutes of wall time (337 s in its spec check). Its six quantizer runs, now under the 0.5 ns step limit, reported 192 to 287 s of elapsed time each in their ngspice logs, and its six sequencing runs 80 to 133 s, with the other runs of the same sign-off side by side; the CPU time of these runs was not taken. Under the earlier step limits the crossed-corner run took about 13 CPU-minutes and 2.3 minutes of wall time. The whole of `.ci/run` on a clean clone, in the continuous-integration run of commit b4723ff, took 1440 s (24 minutes) of wall time, inside the 30 minutes it aims at. Hosts of the same machine kind differ in speed. On a slower one, `.ci/run` on a clean clone of commit 19e064e, started at 2026-12-21 08:21 UTC, ran for 61 minutes: its spec check took 3563 s, and 19 of the 22 modulator and powerup runs ran past their 15-minute time-out, so that sign-off ended in SIGNOFF FAIL with no figure from those benches. That host took 171 s for the quantizer bench at slow, run alone, against 48 s in the run of 07:17 UTC, and 192 to 287 s for each crossed-corner quantizer run. Both configurations now triple every time-out (patience = 3). With that, `.ci/run` on a clean clone of commit cf77ca8 with an empty HOME, started at 2026-12-21 09:36 UTC on the same slower host, passed in 65 minutes (3600 s in the main spec check, 251 s in the crossed one): 46 tests passed, the main sign-off ended in SIGNOFF OPEN with 36 of 44 items met and every worst figure equal to that of the run of 07:17 UTC, and the crossed one in SIGNOFF PASS. On such a host the CI exceeds the 30 minutes it aims at. With the first integrator drawn and simulated as extracted, `.ci/run` on a clean clone of commit 18d92c8 with an empty HOME, started at 2026-12-21 14:04 UTC on the slower host, passed in 5702 s (95 minutes): 52 tests passed, `signoff run signoff/integrator1.toml` ended in SIGNOFF PASS, the main sign-off in SIGNOFF OPEN with 36 of 44 items met and the planted fault caught (5225 s in its spec check), and the crossed one in SIGNOFF PASS (351 s). The first modulator runs, under a 2 ns limit and on the circuits of that time, took 150 to 172 s each. The loop benches write the return ratios of both injections, and their post script (`python3 -m kawa_tally.post`) combines them and reads the margins, with the same figures as the former ngspice arithmetic to the printed digits at every corner.
 
 ## Departures from the starting values
 
