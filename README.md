@@ -18,7 +18,7 @@ Both DACs steer current into the integrators' virtual grounds, so each DAC weigh
 ## Results
 
 <!-- results: written by scripts/results.py from the last signoff run; do not edit -->
-Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` of 2026-12-21 15:33 UTC, which ended in SIGNOFF OPEN. Rows marked extracted simulate the drawn first integrator as Magic extracted it (capacitance, no wire resistance), with the other blocks as schematics with junction areas. The status column says 'on the schematic' while any other block of a row's bench is a schematic. The noise figure is an estimate from .noise. Rows whose parts are not built yet stand in signoff/pending.
+Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` of 2026-12-22 02:23 UTC, which ended in SIGNOFF OPEN. Rows marked extracted simulate the drawn first integrator as Magic extracted it (capacitance, no wire resistance), with the other blocks as schematics with junction areas. The status column says 'on the schematic' while any other block of a row's bench is a schematic. The noise figure is an estimate from .noise. Rows whose parts are not built yet stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | First integrator |
 |---|---|---|---|---|---|---|---|---|
@@ -26,21 +26,21 @@ Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` o
 | Model with slow-corner block parameters: SNDR, stretch | at least 76 |  | dB |  |  |  | not measured (stretch) |  |
 | Transistors: fraction of ones at half of full scale, 256 cycles after 32 | at least 0.73, at most 0.77 | 0.75 |  | typical input_fraction=0.5 | 0.75 | 0.75 | met on the schematic | extracted |
 | Transistors: fraction of ones at half of full scale, 256 cycles after 32 | at least 0.73, at most 0.77 | 0.74609 |  | slow_hot input_fraction=0.5 | 0.74609 | 0.75 | met on the schematic | extracted |
-| Transistors with mismatch: fraction of ones at half of full scale, 256 cycles after 32 | at least 0.73, at most 0.77 | 0.75391 |  | typical input_fraction=0.5 sample 1 | 0.74609 | 0.75391 | met on the schematic | extracted |
+| Transistors with mismatch: fraction of ones at half of full scale, 256 cycles after 32 | at least 0.73, at most 0.77 | 0.74609 |  | typical input_fraction=0.5 sample 2 | 0.74609 | 0.75391 | met on the schematic | extracted |
 | Transistors: enable to first valid bit (supply current within 2%, integrator common modes within 10 mV of 0.9 V) | at most 2 | 1.1719 | us | slow | 0.8789 | 1.1719 | met on the schematic | extracted |
-| Transistors with mismatch: enable to first valid bit, whose common-mode window depends on matching | at most 2 | 1.3672 | us | typical sample 4 | 1.0254 | 1.3672 | met on the schematic | extracted |
-| Transistors: first integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | at most 0.25 | 0.17699 | V | fast input_fraction=0.5 | 0.062305 | 0.17699 | met on the schematic | extracted |
-| Transistors: second integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | at most 0.25 | 0.14375 | V | fast input_fraction=0.5 | 0.046265 | 0.14375 | met on the schematic | extracted |
-| Transistors: active power | at most 2.2 | 1.1457 | mW | typical input_fraction=0.5 | 1.1457 | 1.1457 | met on the schematic | extracted |
-| First integrator, extracted once drawn: phase margin of the differential loop | at least 55 | 78.75 | deg | fast | 78.75 | 81.221 | met on the schematic | extracted |
-| First integrator, extracted once drawn: phase margin of the CMFB loop | at least 55 | 76.962 | deg | slow | 76.962 | 80.997 | met on the schematic | extracted |
+| Transistors with mismatch: enable to first valid bit, whose common-mode window depends on matching | at most 2 | 1.0742 | us | typical sample 3 | 0.97656 | 1.0742 | met on the schematic | extracted |
+| Transistors: first integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | at most 0.25 | 0.20093 | V | fast input_fraction=-0.5 | 0.059446 | 0.20093 | met on the schematic | extracted |
+| Transistors: second integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | at most 0.25 | 0.18709 | V | fast input_fraction=-0.5 | 0.043631 | 0.18709 | met on the schematic | extracted |
+| Transistors: active power | at most 2.2 | 1.1463 | mW | typical input_fraction=0.5 | 1.1463 | 1.1463 | met on the schematic | extracted |
+| First integrator, extracted once drawn: phase margin of the differential loop | at least 55 | 78.754 | deg | fast | 78.754 | 81.226 | met on the schematic | extracted |
+| First integrator, extracted once drawn: phase margin of the CMFB loop | at least 55 | 76.688 | deg | slow | 76.688 | 80.718 | met on the schematic | extracted |
 | Second integrator: phase margin of the differential loop | at least 55 | 62.165 | deg | slow | 62.165 | 68.443 | met on the schematic |  |
-| Second integrator: phase margin of the CMFB loop | at least 55 | 85.408 | deg | fast | 85.408 | 89.658 | met on the schematic |  |
+| Second integrator: phase margin of the CMFB loop | at least 55 | 85.405 | deg | fast | 85.405 | 89.658 | met on the schematic |  |
 | Bias generator: phase margin of the V-to-I loop | at least 55 | 62.153 | deg | fast | 62.153 | 67.316 | met on the schematic | extracted |
 | Bias generator: start-up from a supply ramp, to reference current within 2% of final | at most 2 | 0.60216 | us | slow | 0.33981 | 0.60216 | met on the schematic |  |
-| Schematic quantizer with wire loads, 10 mV overdrive: rising clock edge to valid decision at the retiming latch | at most 5 | 0.83424 | ns | slow | 0.83424 | 0.83424 | met on the schematic |  |
+| Schematic quantizer with wire loads, 10 mV overdrive: rising clock edge to valid decision at the retiming latch | at most 5 | 0.95149 | ns | slow | 0.95149 | 0.95149 | met on the schematic |  |
 | Estimate from .noise: first integrator with DAC1, input-referred, 20 Hz to 80 kHz | at most 60 | 46.222 | uVrms | slow_hot | 37.025 | 46.222 | met on the schematic | extracted |
-| Transistors with mismatch: untrimmed input offset, sigma | at most 3 | 1.1505 | mV | typical, sigma of 12 samples | 1.1505 | 1.1505 | met on the schematic (stretch) | extracted |
+| Transistors with mismatch: untrimmed input offset, sigma | at most 3 | 1.1238 | mV | typical, sigma of 12 samples | 1.1238 | 1.1238 | met on the schematic (stretch) | extracted |
 | Transistors: fraction of ones at -0.5 of full scale | no limit | 0.25 |  | typical input_fraction=-0.5 | 0.25 | 0.25 | measured on the schematic (stretch) | extracted |
 | Transistors: fraction of ones at zero input | no limit | 0.49609 |  | typical input_fraction=0 | 0.49609 | 0.49609 | measured on the schematic (stretch) | extracted |
 | Model with typical block parameters: fraction of ones at -0.5 of full scale | no limit |  |  |  |  |  | not measured (stretch) |  |
@@ -53,8 +53,8 @@ Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` o
 | Decimator routed: worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
 | Decimator routed: worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
 | Decimator routed: detailed-routing violations | at most 0 |  |  |  |  |  | not measured |  |
-| Transistors: DAC1 full scale against vref/Rin, mean of sink and source | at least -0.5, at most 0.5 | 0.25655 | % | fast | -0.19366 | 0.25655 | met on the schematic | extracted |
-| Transistors: change of DAC1 full scale for a 10 K step during conversion | at least -0.2, at most 0.2 | 0.0488 | % | slow | 0.01715 | 0.0488 | met on the schematic | extracted |
+| Transistors: DAC1 full scale against vref/Rin, mean of sink and source | at least -0.5, at most 0.5 | 0.25655 | % | fast | -0.19365 | 0.25655 | met on the schematic | extracted |
+| Transistors: change of DAC1 full scale for a 10 K step during conversion | at least -0.2, at most 0.2 | 0.048795 | % | slow | 0.0172 | 0.048795 | met on the schematic | extracted |
 | Clocking cell: gated clock edges from bgood rising to reset falling, bgood in the high phase of the clock | at least 7, at most 8 | 7 |  | typical | 7 | 7 | met on the schematic |  |
 | Clocking cell: gated clock edges from bgood rising to reset falling, bgood 0.5 ns before a rising edge | at least 7, at most 8 | 7 |  | typical | 7 | 7 | met on the schematic |  |
 | Clocking cell: gated clock edges from bgood rising to reset falling, bgood 0.6 ns after a rising edge | at least 7, at most 8 | 7 |  | typical | 7 | 7 | met on the schematic |  |
@@ -62,17 +62,20 @@ Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` o
 | Clocking cell: gated clock edges from the second bgood rising to reset falling, enable dropped after four counted edges | at least 7, at most 8 | 7 |  | typical | 7 | 7 | met on the schematic |  |
 | Clocking cell: gated clock edges from bgood rising to reset falling after a supply ramp, flip-flops forced to release reset | at least 7, at most 8 | 7 |  | typical | 7 | 7 | met on the schematic |  |
 | Clocking cell: gated clock edges from bgood rising to reset falling after a supply ramp, flip-flops forced to the cleared state | at least 7, at most 8 | 7 |  | typical | 7 | 7 | met on the schematic |  |
-| Clocking cell: lowest reset level from 1.2 V of a supply ramp until bgood rises, fraction of the supply, enable tied high | at least 0.9 | 0.99717 |  | slow | 0.99717 | 0.99866 | met on the schematic |  |
-| Clocking cell, 200 fF on reset: releasing clock edge to reset falling | at most 5 | 0.8412 | ns | slow_hot | 0.38399 | 0.8412 | met on the schematic |  |
+| Clocking cell: lowest reset level from 1.2 V of a supply ramp until bgood rises, fraction of the supply, enable tied high | at least 0.9 | 0.99691 |  | slow | 0.99691 | 0.99866 | met on the schematic |  |
+| Clocking cell, 200 fF on reset: releasing clock edge to reset falling | at most 5 | 0.82632 | ns | slow | 0.39908 | 0.82632 | met on the schematic |  |
 | Clocking cell with mismatch: gated clock edges from bgood rising to reset falling | at least 7, at most 8 | 7 |  | typical sample 1 | 7 | 7 | met on the schematic |  |
 | Clocking cell with mismatch: gated clock edges to reset falling, bgood 0.5 ns before a rising edge | at least 7, at most 8 | 7 |  | typical sample 1 | 7 | 7 | met on the schematic |  |
-| Clocking cell with mismatch: lowest reset level from 1.2 V of a supply ramp until bgood rises, fraction of the supply | at least 0.9 | 0.99829 |  | typical sample 3 | 0.99829 | 0.99836 | met on the schematic |  |
+| Clocking cell with mismatch: lowest reset level from 1.2 V of a supply ramp until bgood rises, fraction of the supply | at least 0.9 | 0.9983 |  | typical sample 5 | 0.9983 | 0.99837 | met on the schematic |  |
 | Transistors: decisions against the sign of v2 beyond the quantizer's offset, 256 cycles after 32 | at most 0 | 0 |  | typical input_fraction=-0.5 | 0 | 0 | met on the schematic | extracted |
 | Transistors with mismatch: decisions against the sign of v2 beyond the quantizer's offset, 256 cycles after 32 | at most 0 | 0 |  | typical input_fraction=0.5 sample 1 | 0 | 0 | met on the schematic | extracted |
-| Transistors: fraction of ones at half of full scale after a supply ramp with enable high, sequencer powered up released | at least 0.73, at most 0.77 | 0.75 |  | typical input_fraction=0.5 released=1 | 0.75 | 0.75 | met on the schematic | extracted |
-| Transistors: fraction of ones at half of full scale after a supply ramp with enable high, sequencer powered up cleared | at least 0.73, at most 0.77 | 0.75 |  | typical input_fraction=0.5 released=0 | 0.75 | 0.75 | met on the schematic | extracted |
-| Transistors: decisions against the sign of v2 after a supply ramp, 256 cycles after 32 | at most 0 | 0 |  | typical input_fraction=0.5 released=0 | 0 | 0 | met on the schematic | extracted |
+| Transistors: fraction of ones at half of full scale after a supply ramp with enable high, sequencer powered up released, 128 cycles after 32 | at least 0.73, at most 0.77 | 0.75 |  | typical input_fraction=0.5 released=1 | 0.75 | 0.75 | met on the schematic | extracted |
+| Transistors: fraction of ones at half of full scale after a supply ramp with enable high, sequencer powered up cleared, 128 cycles after 32 | at least 0.73, at most 0.77 | 0.75 |  | typical input_fraction=0.5 released=0 | 0.75 | 0.75 | met on the schematic | extracted |
+| Transistors: decisions against the sign of v2 after a supply ramp, 128 cycles after 32 | at most 0 | 0 |  | typical input_fraction=0.5 released=0 | 0 | 0 | met on the schematic | extracted |
 | Transistors: enable to first valid bit, clock stopped before enable and running again from 1 us after it | at most 2 | 1.416 | us | slow clock_delay=20 | 1.3672 | 1.416 | met on the schematic | extracted |
+| Transistors: supply current in sleep, entered with the clock stopped low or high, from the intended start or with the bias loops latched on, or at power-up with the clock high and its gate open or closed | at least -0.1, at most 2 | -0.0027105 | uA | slow rewake=0 sequence=3 | -0.0027105 | 0.91628 | met on the schematic | extracted |
+| Transistors with mismatch: supply current in sleep, every way of entering it | at least -0.1, at most 2 | 0.0025468 | uA | typical rewake=0 sequence=3 sample 2 | 0.0025468 | 0.0057967 | met on the schematic | extracted |
+| Transistors: enable to first valid bit after a sleep entered with the clock stopped high, or started with the bias loops latched on | at most 2 | 1.2207 | us | slow rewake=1 sequence=3 | 1.1719 | 1.2207 | met on the schematic | extracted |
 <!-- end of results -->
 
 ## Ports

@@ -284,6 +284,19 @@ The `sleep` bench runs the whole modulator into sleep along every path that the 
 
 ngspice takes no expression in a node set, so the latched starts are initial conditions that the operating point holds and the transient releases at time zero. The first integrator's inner nets are labelled in its layout for that, so that the extracted netlist keeps their names. With rewake=1, enable rises again after the sleep window with the clock running, and the bench prints wake_us from that edge as the `wake` bench does. The sleep window then ends 10 ns before that edge, because the edge couples charge into the supply through the gates it drives. The project rows `sleep_current` (every corner) and `sleep_current_mismatch` (the six samples of the wake rows) hold every sequence below 2 uA, a limit set from the sleep current with the clock stopped low, 1.23 uA at fast in the landed design. Their floor of -0.1 uA allows for the charge that the nodes still return as they settle. The row `wake_after_sleep` holds the wake after sequences 1 and 3 within the 2 us of the wake row, at slow, where the loop held itself on before the repair.
 
+sleep_ua in uA, from the clean-clone continuous-integration run of commit 1206e84 (its `signoff run signoff/kawa_tally.toml` ended at 2026-12-22 02:23 UTC):
+
+| sequence | typical | slow | slow_hot | fast | typical, 6 mismatch samples |
+|---|---|---|---|---|---|
+| 0 | 0.0047 | 0.00024 | 0.0133 | 0.916 | 0.0044 to 0.0056 |
+| 1 | 0.0047 | 0.00025 | 0.0133 | 0.916 | 0.0044 to 0.0056 |
+| 2 | 0.0049 | 0.00044 | 0.0140 | 0.916 | 0.0046 to 0.0058 |
+| 3 | 0.0028 | -0.0027 | 0.0103 | 0.915 | 0.0025 to 0.0038 |
+| 4 | 0.0044 | -0.0005 | 0.0123 | 0.916 | 0.0041 to 0.0053 |
+| 5 | 0.0043 | -0.0005 | 0.0123 | 0.916 | 0.0041 to 0.0053 |
+
+The negative readings at slow are the charge that the nodes released from their starting levels still return to the supply, a few nanoamperes against the leakage of 0.4 nA. In the same run the wake after sequence 1 reads 1.172 us at slow, and after sequence 3 1.221 us, one period later than from the intended state.
+
 ## Crossed corners
 
 The locked corners pull process, supply, temperature and passives the same way. Each block's shortest benches were also run where they pull against each other, with `signoff run signoff/crossed.toml`, whose corners and rows are the project's own and which `make test` runs after the main sign-off. The limits are those that the specification sets at the locked corners, with VCM held to the 5 mV of the common-mode budget. The table comes from the run of `signoff run signoff/crossed.toml` of 2026-12-21 08:14 UTC, which ended in SIGNOFF PASS. Every figure agrees with the first crossed run to the printed digits, except the quantizer's delay, which moved by up to 0.03 ns once its bench took the 0.5 ns step limit.
@@ -502,6 +515,8 @@ Each bench's time-out is its own minutes, about 1.5 times its slowest run on the
 | other loop benches, noise, bias_startup, offset | 2 to 11 s | 2 |
 
 DRC, LVS and extraction of the first integrator take 18, 4 and 4 s here.
+
+`.ci/run` on a clean clone of commit 1206e84 with an empty HOME, on this session's 8-core host, started at 2026-12-22 02:01:44 UTC and exited 0 at 02:26:04, after 24 minutes: 60 tests passed, `signoff run signoff/integrator1.toml` ended in SIGNOFF PASS, the main configuration in SIGNOFF OPEN with 39 of 47 specification items met and the planted CMFB fault caught (1250 s in its spec check), and the crossed configuration in SIGNOFF PASS (148 s in its spec check). The spec check's wall time is well above its CPU time divided by 8 (about 960 s), because signoff runs the benches one after another and each bench's last wave leaves cores idle: the 18 modulator runs take three waves of about 280 s. The slowest host seen runs ngspice 4.1 to 4.7 times slower than this one (the landed design's spec check took 5225 s there against about 1280 s of CPU time per core here, and the quantizer bench at slow 171 s against 36.5 s), so this run would take about 85 to 98 minutes in the main spec check there with 8 cores, and 100 to 115 minutes in all. That is inside the 120 minutes of continuous integration, with little room for the model, the decimator bench and the routed flow. With 2 cores the main spec check needs about 3,850 s of wall time on this host, and no slow host of this kind could fit it in 120 minutes.
 
 ### Earlier runs
 
