@@ -516,7 +516,7 @@ Each bench's time-out is its own minutes, about 1.5 times its slowest run on the
 
 DRC, LVS and extraction of the first integrator take 18, 4 and 4 s here.
 
-`.ci/run` on a clean clone of commit 1206e84 with an empty HOME, on this session's 8-core host, started at 2026-12-22 02:01:44 UTC and exited 0 at 02:26:04, after 24 minutes: 60 tests passed, `signoff run signoff/integrator1.toml` ended in SIGNOFF PASS, the main configuration in SIGNOFF OPEN with 39 of 47 specification items met and the planted CMFB fault caught (1250 s in its spec check), and the crossed configuration in SIGNOFF PASS (148 s in its spec check). A second clean-clone run, of commit ca8310f, which changed only documentation and comments, ran from 02:29 to 02:55 UTC (26 minutes) with the same verdicts and counts (1388 s in the main spec check, 131 s in the crossed one). The spec check's wall time is well above its CPU time divided by 8 (about 960 s), because signoff runs the benches one after another and each bench's last wave leaves cores idle: the 18 modulator runs take three waves of about 280 s. The slowest host seen runs ngspice 4.1 to 4.7 times slower than this one (the landed design's spec check took 5225 s there against about 1280 s of CPU time per core here, and the quantizer bench at slow 171 s against 36.5 s), so this run would take about 85 to 98 minutes in the main spec check there with 8 cores, and 100 to 115 minutes in all. That is inside the 120 minutes of continuous integration, with little room for the model, the decimator bench and the routed flow. With 2 cores the main spec check needs about 3,850 s of wall time on this host, and no slow host of this kind could fit it in 120 minutes.
+`.ci/run` on a clean clone of commit 1206e84 with an empty HOME, on this session's 8-core host, started at 2026-12-22 02:01:44 UTC and exited 0 at 02:26:04, after 24 minutes: 60 tests passed, `signoff run signoff/integrator1.toml` ended in SIGNOFF PASS, the main configuration in SIGNOFF OPEN with 39 of 47 specification items met and the planted CMFB fault caught (1250 s in its spec check), and the crossed configuration in SIGNOFF PASS (148 s in its spec check). A second clean-clone run, of commit ca8310f, which changed only documentation and comments, ran from 02:29 to 02:55 UTC (26 minutes) with the same verdicts and counts (1388 s in the main spec check, 131 s in the crossed one). A third, of commit aeab0e0, ran from 02:57 to 03:20 UTC (23 minutes) with the same verdicts and counts (1220 s and 123 s). The spec check's wall time is well above its CPU time divided by 8 (about 960 s), because signoff runs the benches one after another and each bench's last wave leaves cores idle: the 18 modulator runs take three waves of about 280 s. The slowest host seen runs ngspice 4.1 to 4.7 times slower than this one (the landed design's spec check took 5225 s there against about 1280 s of CPU time per core here, and the quantizer bench at slow 171 s against 36.5 s), so this run would take about 85 to 98 minutes in the main spec check there with 8 cores, and 100 to 115 minutes in all. That is inside the 120 minutes of continuous integration, with little room for the model, the decimator bench and the routed flow. With 2 cores the main spec check needs about 3,850 s of wall time on this host, and no slow host of this kind could fit it in 120 minutes.
 
 ### Earlier runs
 
