@@ -1,4 +1,4 @@
-"""Fraction of ones, wrong decisions, SNDR, wake time and loop-gain margins."""
+"""Fraction of ones, wrong decisions, SNDR, harmonics, wake time and loop-gain margins."""
 
 import numpy as np
 
@@ -42,19 +42,50 @@ def ones_fraction(time, bit, edges, first, count, threshold):
     return float(np.mean(decided_bits(time, bit, edges, first, count, threshold)))
 
 
-def wrong_decisions(time, bit, difference, edges, first, count, threshold, dead_band):
-    """Number of bits decided at rising edges first .. first+count-1 against the sign of the quantizer input.
-
-    A one decided while the difference lies below -dead_band, or a zero while
-    it lies above dead_band, counts as wrong. The difference is read at the
-    edge that decides the bit.
-    """
-    if not dead_band >= 0:
-        raise MeasureError("the dead band must not be negative")
+def decisions(time, bit, difference, edges, first, count, threshold):
+    """Bits decided at rising edges first .. first+count-1, with the quantizer input at each deciding edge."""
     bits = decided_bits(time, bit, edges, first, count, threshold)
     if len(difference) != len(time) or not np.all(np.isfinite(difference)):
         raise MeasureError("the quantizer input trace is short or not finite")
-    sampled = np.interp(edges[first:first + count], time, difference)
+    return bits, np.interp(edges[first:first + count], time, difference)
+
+
+def trip_point(bits, sampled):
+    """Input at which the decisions change, fitted as the threshold that the fewest decisions disagree with.
+
+    Where a range of thresholds ties, the middle of the range is taken.
+    """
+    bits = np.asarray(bits, dtype=bool)
+    sampled = np.asarray(sampled, dtype=float)
+    if len(bits) != len(sampled) or len(bits) == 0 or not np.all(np.isfinite(sampled)):
+        raise MeasureError("the decisions and their inputs do not pair up")
+    if bits.all() or not bits.any():
+        raise MeasureError("every decision went one way, so no trip point can be fitted")
+    order = np.argsort(sampled, kind="stable")
+    levels, ordered = sampled[order], bits[order]
+
+    # Disagreements with a threshold placed below the first k inputs
+    ones_below = np.concatenate(([0], np.cumsum(ordered)))
+    zeros_above = np.count_nonzero(~ordered) - np.concatenate(([0], np.cumsum(~ordered)))
+    disagreements = ones_below + zeros_above
+    best = np.flatnonzero(disagreements == disagreements.min())
+    cuts = np.concatenate(([levels[0]], (levels[:-1] + levels[1:]) / 2, [levels[-1]]))
+    return float((cuts[best[0]] + cuts[best[-1]]) / 2)
+
+
+def wrong_decisions(time, bit, difference, edges, first, count, threshold, dead_band, centre=0.0):
+    """Number of bits decided at rising edges first .. first+count-1 against the sign of the quantizer input.
+
+    A one decided while the difference lies below centre - dead_band, or a zero
+    while it lies above centre + dead_band, counts as wrong. The difference is
+    read at the edge that decides the bit.
+    """
+    if not dead_band >= 0:
+        raise MeasureError("the dead band must not be negative")
+    if not np.isfinite(centre):
+        raise MeasureError("the centre of the dead band is not finite")
+    bits, sampled = decisions(time, bit, difference, edges, first, count, threshold)
+    sampled = sampled - centre
     wrong = (bits & (sampled < -dead_band)) | (~bits & (sampled > dead_band))
     return int(np.count_nonzero(wrong))
 
@@ -87,6 +118,38 @@ def sndr_db(bits, sample_rate, tone, band, signal_bins=3):
     if noise <= 0 or signal <= 0:
         raise MeasureError("no noise or no signal in the band")
     return float(10 * np.log10(signal / noise))
+
+
+def harmonics_dbc(bits, sample_rate, tone, orders=(2, 3), signal_bins=2):
+    """Power of each harmonic of the tone against the tone's, through a Hann window, in dBc.
+
+    Each harmonic is the power within signal_bins of its bin, after folding
+    about half the sample rate. It must lie clear of the tone's own bins.
+    """
+    samples = np.asarray(bits, dtype=float)
+    length = len(samples)
+    if length < 64:
+        raise MeasureError("too few samples for an FFT")
+    tone_bin = tone * length / sample_rate
+    if abs(tone_bin - round(tone_bin)) > 1e-6:
+        raise MeasureError(f"the tone {tone} Hz is not coherent with {length} samples")
+    tone_bin = int(round(tone_bin))
+    if tone_bin <= signal_bins:
+        raise MeasureError("the tone lies in the lowest bins")
+    window = np.hanning(length)
+    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+    signal = spectrum[tone_bin - signal_bins:tone_bin + signal_bins + 1].sum()
+    if signal <= 0:
+        raise MeasureError("no signal at the tone")
+    figures = []
+    for order in orders:
+        place = (order * tone_bin) % length
+        place = min(place, length - place)
+        if abs(place - tone_bin) <= 2 * signal_bins or place <= signal_bins:
+            raise MeasureError(f"harmonic {order} falls on the tone's bins or at DC")
+        power = spectrum[place - signal_bins:place + signal_bins + 1].sum()
+        figures.append(float(10 * np.log10(max(power, 1e-300) / signal)))
+    return figures
 
 
 def cycle_means(time, value, edges):

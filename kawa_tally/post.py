@@ -13,8 +13,8 @@ CYCLES = 256
 POWERUP_CYCLES = 128
 COMMON_MODE = 0.9
 FINAL_CYCLES = 10
-DEAD_BAND_MISMATCH = 0.055  # five sigma of the quantizer's trip point over 30 mismatch samples (11.0 mV), hysteresis below 0.05 mV
-DEAD_BAND = 0.005  # without mismatch the trip point lies within 0.03 mV of zero, and v2 moves below 1 mV before the decision
+DEAD_BAND = 0.005  # v2 moves below 1 mV before the decision, and the hysteresis is below 0.05 mV
+TRIP_LIMIT = 0.055  # five sigma of the quantizer's trip point over 30 mismatch samples (11.0 mV)
 
 
 def run_folder():
@@ -31,14 +31,27 @@ def supply():
     return float(value)
 
 
-def dead_band(flag):
-    """Dead band of the decision check, from the run's mismatch switch (0 or 1 on every point)."""
-    flag = np.asarray(flag, dtype=float)
-    if np.all(flag == 1):
-        return DEAD_BAND_MISMATCH
+def decision_check(time, traces, edges, first, count, vdd):
+    """Print the decisions against v2 beyond the dead band about the trip point.
+
+    Without mismatch the trip point lies within 0.03 mV of zero, so the band is
+    centred on zero. A mismatch sample's trip point is fitted from its own
+    decisions, and must lie within five sigma of zero.
+    """
+    flag = np.asarray(traces["v(mismatch)"], dtype=float)
+    difference = traces["v(xmod.v2p)"] - traces["v(xmod.v2n)"]
     if np.all(flag == 0):
-        return DEAD_BAND
-    raise measure.MeasureError("the mismatch switch is neither 0 nor 1 throughout the run")
+        centre = 0.0
+    elif np.all(flag == 1):
+        bits, sampled = measure.decisions(time, traces["v(bit)"], difference, edges, first, count, vdd / 2)
+        centre = measure.trip_point(bits, sampled)
+        if abs(centre) > TRIP_LIMIT:
+            raise measure.MeasureError(f"the fitted trip point, {centre * 1e3:.1f} mV, is not an offset of the quantizer")
+    else:
+        raise measure.MeasureError("the mismatch switch is neither 0 nor 1 throughout the run")
+    raw.figure("trip_point_mv", centre * 1e3)
+    raw.figure("wrong_decisions", measure.wrong_decisions(time, traces["v(bit)"], difference, edges,
+                                                          first, count, vdd / 2, DEAD_BAND, centre))
 
 
 def modulator(folder, vdd, cycles=CYCLES):
@@ -49,10 +62,7 @@ def modulator(folder, vdd, cycles=CYCLES):
     edges = measure.rising_edges(time, traces["v(clk)"], vdd / 2)
     edges = edges[edges > enable]
     raw.figure("ones", measure.ones_fraction(time, traces["v(bit)"], edges, FIRST_CYCLE, cycles, vdd / 2))
-    difference = traces["v(xmod.v2p)"] - traces["v(xmod.v2n)"]
-    raw.figure("wrong_decisions", measure.wrong_decisions(time, traces["v(bit)"], difference, edges,
-                                                          FIRST_CYCLE, cycles, vdd / 2,
-                                                          dead_band(traces["v(mismatch)"])))
+    decision_check(time, traces, edges, FIRST_CYCLE, cycles, vdd)
     window = edges[FIRST_CYCLE:FIRST_CYCLE + cycles + 1]
     current = measure.cycle_means(time, -traces["i(vsup)"], window).mean()
     raw.figure("power_mw", current * vdd * 1e3)
@@ -66,6 +76,86 @@ def modulator(folder, vdd, cycles=CYCLES):
         sides = [traces[f"v(xmod.{stage}{side})"][inside] for side in ("p", "n")]
         raw.figure(f"{stage}_peak_v", measure.peak_deviation(sides, COMMON_MODE))
         raw.figure(f"{stage}_cm_v", float(np.mean((sides[0] + sides[1]) / 2)))
+
+
+SINE_FIRST = 68
+SINE_CYCLES = 4096
+SINE_BIN = 5
+BAND = 80e3
+
+
+def sine(folder, vdd):
+    """SNDR and harmonics of the bitstream over 4096 cycles from cycle 68, with the decisions against v2."""
+    time, traces = raw.read(folder / "sine.raw", ["v(clk)", "v(enable)", "v(bit)", "v(mismatch)", "v(xmod.v2p)", "v(xmod.v2n)"])
+    enable = measure.rising_edges(time, traces["v(enable)"], vdd / 2)[0]
+    edges = measure.rising_edges(time, traces["v(clk)"], vdd / 2)
+    edges = edges[edges > enable]
+    bits = measure.decided_bits(time, traces["v(bit)"], edges, SINE_FIRST, SINE_CYCLES, vdd / 2)
+    rate = 1 / np.median(np.diff(edges))
+    tone = SINE_BIN * rate / SINE_CYCLES
+    raw.figure("sndr_db", measure.sndr_db(bits, rate, tone, BAND, signal_bins=2))
+    second, third = measure.harmonics_dbc(bits, rate, tone)
+    raw.figure("h2_dbc", second)
+    raw.figure("h3_dbc", third)
+    raw.figure("ones", float(np.mean(bits)))
+    decision_check(time, traces, edges, SINE_FIRST, SINE_CYCLES, vdd)
+
+
+TRANSITION_WINDOW = (44, 116)  # rising edges of the fit: bits change every cycle up to edge 76, then every second cycle
+
+
+def transition_fit(v1, bits):
+    """Least-squares fit of the first integrator's change over each cycle, sampled in the middle of each bit.
+
+    The change from edge k to k+1 is a + b v1[k] + full (s[k] + s[k+1]) / 2 + skew (s[k+1] - s[k]) / 2
+    + error |s[k+1] - s[k]| / 2, with s = +1 or -1. a is the offset, b the leak of finite gain, full the
+    change over a cycle of full-scale charge, skew the delay of every transition and error the charge
+    left by each transition whatever its direction. Returns full and error.
+    """
+    v1 = np.asarray(v1, dtype=float)
+    signs = np.where(np.asarray(bits, dtype=bool), 1.0, -1.0)
+    if len(v1) != len(signs) or len(v1) < 16 or not np.all(np.isfinite(v1)):
+        raise measure.MeasureError("the integrator samples and the bits do not pair up")
+    now, after = signs[:-1], signs[1:]
+    columns = np.array([np.ones_like(now), v1[:-1], (now + after) / 2, (after - now) / 2, np.abs(after - now) / 2]).T
+    if np.linalg.matrix_rank(columns) < columns.shape[1]:
+        raise measure.MeasureError("the bits do not change both often and seldom, so the fit is not determined")
+    fit, *_ = np.linalg.lstsq(columns, np.diff(v1), rcond=None)
+    return fit[2], fit[4]
+
+
+def transitions(folder, vdd):
+    """DAC1 charge error per bit transition, against the charge of one full-scale cycle."""
+    time, traces = raw.read(folder / "transitions.raw", ["v(clk_in)", "v(qclk)", "v(reset)", "v(bit)", "v(bit_b)", "v(v1p)", "v(v1n)"])
+    edges = measure.rising_edges(time, traces["v(clk_in)"], vdd / 2)
+    released = measure.rising_edges(time, vdd - traces["v(reset)"], vdd / 2)[-1]
+    first, last = TRANSITION_WINDOW
+    if len(edges) <= last or released > edges[first - 10]:
+        raise measure.MeasureError("the integrators leave reset too late, or the run is short")
+    window = edges[first:last + 1]
+    bits = np.interp(window, time, traces["v(bit)"])
+    if np.any((bits > 0.2 * vdd) & (bits < 0.8 * vdd)):
+        raise measure.MeasureError("a bit was read between the logic levels")
+    full, error = transition_fit(np.interp(window, time, traces["v(v1p)"] - traces["v(v1n)"]), bits > vdd / 2)
+    if not abs(full) > 0.01:
+        raise measure.MeasureError("the first integrator does not follow the bits")
+    raw.figure("full_scale_mv", abs(full) * 1e3)
+    raw.figure("transition_error_ppm", error / full * 1e6)
+
+    # Crossing of bit and bit_b after each falling edge of the quantizer clock
+    falling = measure.rising_edges(time, vdd - traces["v(qclk)"], vdd / 2)
+    difference = traces["v(bit)"] - traces["v(bit_b)"]
+    crossings = {True: measure.rising_edges(time, difference, 0), False: measure.rising_edges(time, -difference, 0)}
+    delays = {True: [], False: []}
+    for edge in falling[(falling > edges[first]) & (falling < edges[last - 1])]:
+        for rising, times in crossings.items():
+            after = times[(times > edge) & (times < edge + 0.4 / 20.48e6)]
+            delays[rising].extend(after[:1] - edge)
+    if not delays[True] or not delays[False]:
+        raise measure.MeasureError("bit did not switch both ways after the falling edges")
+    raw.figure("crossing_rise_ps", np.mean(delays[True]) * 1e12)
+    raw.figure("crossing_fall_ps", np.mean(delays[False]) * 1e12)
+    raw.figure("crossing_difference_ps", (np.mean(delays[True]) - np.mean(delays[False])) * 1e12)
 
 
 def powerup(folder, vdd):
@@ -143,6 +233,8 @@ BENCHES = {
     "powerup": powerup,
     "wake": wake,
     "sleep": sleep,
+    "sine": sine,
+    "transitions": transitions,
     "integrator1_loops": integrator_loops("integrator1_loops"),
     "integrator2_loops": integrator_loops("integrator2_loops"),
     "bias_loop": bias_loop,

@@ -174,6 +174,32 @@ def tones(amplitude, spur, spur_bin=77, length=8192, tone_bin=13):
     return amplitude * np.sin(2 * np.pi * tone_bin * n / length) + spur * np.sin(2 * np.pi * spur_bin * n / length)
 
 
+def distorted(second, third, length=4096, tone_bin=5):
+    phase = 2 * np.pi * tone_bin * np.arange(length) / length
+    return 0.5 * np.sin(phase) + 0.5 * second * np.cos(2 * phase) + 0.5 * third * np.sin(3 * phase)
+
+
+def test_harmonics_of_a_distorted_tone():
+    second, third = measure.harmonics_dbc(distorted(0.01, 0.001), 4096.0, 5)
+    assert second == pytest.approx(-40.0, abs=0.05)
+    assert third == pytest.approx(-60.0, abs=0.05)
+
+
+def test_harmonics_follow_their_amplitudes_in_both_orders():
+    second, third = measure.harmonics_dbc(distorted(0.001, 0.02), 4096.0, 5)
+    assert second == pytest.approx(-60.0, abs=0.05)
+    assert third == pytest.approx(-33.98, abs=0.05)
+
+
+def test_harmonics_reject_an_incoherent_tone_or_one_too_low():
+    with pytest.raises(measure.MeasureError):
+        measure.harmonics_dbc(distorted(0.01, 0.001), 4096.0, 5.5)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonics_dbc(distorted(0.01, 0.001, tone_bin=2), 4096.0, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonics_dbc(distorted(0.01, 0.001)[:40], 40.0, 5)
+
+
 def test_sndr_of_two_tones():
     rate = 8192.0
     assert measure.sndr_db(tones(0.5, 0.005), rate, 13, 100) == pytest.approx(40.0, abs=0.05)
@@ -562,17 +588,145 @@ def test_bench_script_fails_without_its_run(monkeypatch, tmp_path, capsys):
     assert "no such raw file" in capsys.readouterr().out
 
 
-# Dead band of the decision check
+# Dead band of the decision check, centred on the trip point
 
-def test_dead_band_follows_the_mismatch_switch():
-    from kawa_tally import post
-    assert post.dead_band(np.zeros(50)) == pytest.approx(0.005)
-    assert post.dead_band(np.ones(50)) == pytest.approx(0.055)
+def offset_inputs(offset, cycles=256):
+    """Inputs at the deciding edges, spread around an offset trip point, with the bits that it decides."""
+    spread = np.linspace(-0.08, 0.08, cycles)
+    sampled = offset + np.roll(spread, 37)
+    return sampled > offset, sampled
 
 
-def test_dead_band_rejects_a_garbled_switch():
-    from kawa_tally import post
+def test_trip_point_follows_an_offset():
+    for offset in (0.008, -0.0075, 0.0):
+        bits, sampled = offset_inputs(offset)
+        assert measure.trip_point(bits, sampled) == pytest.approx(offset, abs=0.0004)
+
+
+def test_trip_point_is_not_moved_by_a_lone_wrong_bit():
+    bits, sampled = offset_inputs(0.008)
+    bits[np.argmin(abs(sampled - 0.04))] = False
+    assert measure.trip_point(bits, sampled) == pytest.approx(0.008, abs=0.0004)
+
+
+def test_trip_point_rejects_garbled_decisions():
+    bits, sampled = offset_inputs(0.0)
     with pytest.raises(measure.MeasureError):
-        post.dead_band(np.full(50, 0.5))
+        measure.trip_point(np.ones(256, dtype=bool), sampled)
     with pytest.raises(measure.MeasureError):
-        post.dead_band(np.concatenate([np.zeros(25), np.ones(25)]))
+        measure.trip_point(bits[:100], sampled)
+    broken = sampled.copy()
+    broken[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.trip_point(bits, broken)
+
+
+def mismatch_run(offset, wrong_at=None, wrong_input=0.0):
+    """A mismatch run whose quantizer trips at offset, with one wrong decision if asked."""
+    time, clock, bits = clock_and_bits([1, 0], 300)
+    index = np.floor(time / PERIOD).astype(int)
+    cycles = index.max() + 1
+    # Decisions alternate, and each input lies 0.2 to 13 mV beyond the trip point
+    beyond = 0.0002 + 0.0128 * ((np.arange(cycles) * 7) % 64) / 63
+    decided = np.where(np.arange(cycles) % 2 == 0, 1.0, -1.0)
+    per_cycle = offset + decided * beyond
+    if wrong_at is not None:
+        per_cycle[wrong_at] = wrong_input
+    difference = per_cycle[index]
+    run = modulator_run(300)
+    traces = dict(run[1])
+    traces.update({"v(clk)": clock, "v(bit)": bits, "v(mismatch)": np.ones_like(time),
+                   "v(xmod.v2p)": 0.9 + difference / 2, "v(xmod.v2n)": 0.9 - difference / 2})
+    return time, traces
+
+
+def test_offset_sample_passes_with_a_centred_band(monkeypatch, capsys):
+    for offset in (0.009, -0.0074):
+        status, printed = post_figures(monkeypatch, capsys, "modulator", mismatch_run(offset))
+        assert status == 0
+        assert float(printed["trip_point_mv"]) == pytest.approx(offset * 1e3, abs=0.3)
+        assert int(printed["wrong_decisions"]) == 0
+
+
+def test_offset_stream_counts_against_an_uncentred_band():
+    time, traces = mismatch_run(0.009)
+    edges = measure.rising_edges(time, traces["v(clk)"], 0.9)
+    difference = traces["v(xmod.v2p)"] - traces["v(xmod.v2n)"]
+    assert measure.wrong_decisions(time, traces["v(bit)"], difference, edges, 32, 256, 0.9, 0.005) > 10
+    assert measure.wrong_decisions(time, traces["v(bit)"], difference, edges, 32, 256, 0.9, 0.005, 0.009) == 0
+
+
+def test_wrong_bit_beside_the_offset_is_counted(monkeypatch, capsys):
+    # Edge 101 decides a zero, so 30 mV there lies 21 mV above a 9 mV trip point
+    status, printed = post_figures(monkeypatch, capsys, "modulator", mismatch_run(0.009, 101, 0.030))
+    assert status == 0
+    assert int(printed["wrong_decisions"]) == 1
+    # Edge 100 decides a one, and -1 mV lies 10 mV below the trip point though above -5 mV
+    status, printed = post_figures(monkeypatch, capsys, "modulator", mismatch_run(0.009, 100, -0.001))
+    assert int(printed["wrong_decisions"]) == 1
+
+
+def test_corner_run_keeps_the_band_on_zero(monkeypatch, capsys):
+    run = modulator_run(300, flipped=[100])
+    status, printed = post_figures(monkeypatch, capsys, "modulator", run)
+    assert float(printed["trip_point_mv"]) == 0
+    assert int(printed["wrong_decisions"]) == 1
+
+
+def test_trip_point_beyond_five_sigma_fails(monkeypatch, capsys):
+    status, printed = post_figures(monkeypatch, capsys, "modulator", mismatch_run(0.07))
+    assert status == 1
+    assert "wrong_decisions" not in printed
+
+
+def test_garbled_mismatch_switch_fails(monkeypatch, capsys):
+    time, traces = mismatch_run(0.0)
+    traces["v(mismatch)"] = np.where(time > time[-1] / 2, 1.0, 0.0)
+    status, printed = post_figures(monkeypatch, capsys, "modulator", (time, traces))
+    assert status == 1
+
+
+# Charge per bit transition
+
+def integrator_samples(bits, full=0.1, error=0.0, offset=0.0, leak=0.0, skew=0.0):
+    """First integrator sampled in the middle of each bit, built from the fitted model's own terms."""
+    signs = np.where(np.asarray(bits, dtype=bool), 1.0, -1.0)
+    values = [0.02]
+    for now, after in zip(signs[:-1], signs[1:]):
+        change = offset + leak * values[-1] + full * (now + after) / 2 + skew * (after - now) / 2
+        values.append(values[-1] + change + error * abs(after - now) / 2)
+    return np.array(values)
+
+
+def transition_pattern():
+    return np.array([k % 2 == 0 for k in range(32)] + [(k // 2) % 2 == 0 for k in range(40)])
+
+
+def test_transition_fit_recovers_the_error_per_transition():
+    from kawa_tally import post
+    bits = transition_pattern()
+    for error in (1e-5, -2.5e-5):
+        full, fitted = post.transition_fit(integrator_samples(bits, error=error, offset=2e-4, leak=-0.01, skew=3e-4), bits)
+        assert full == pytest.approx(0.1, rel=1e-6)
+        assert fitted == pytest.approx(error, rel=1e-6)
+
+
+def test_transition_fit_follows_a_doubled_error_and_ignores_the_skew():
+    from kawa_tally import post
+    bits = transition_pattern()
+    _, single = post.transition_fit(integrator_samples(bits, error=1e-5), bits)
+    _, double = post.transition_fit(integrator_samples(bits, error=2e-5, skew=1e-3), bits)
+    assert double == pytest.approx(2 * single, rel=1e-6)
+
+
+def test_transition_fit_rejects_bits_that_never_change_their_rate():
+    from kawa_tally import post
+    bits = np.array([k % 2 == 0 for k in range(72)])
+    with pytest.raises(measure.MeasureError):
+        post.transition_fit(integrator_samples(bits, error=1e-5), bits)
+    with pytest.raises(measure.MeasureError):
+        post.transition_fit(integrator_samples(transition_pattern())[:40], transition_pattern())
+    broken = integrator_samples(transition_pattern())
+    broken[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        post.transition_fit(broken, transition_pattern())
