@@ -49,6 +49,8 @@ module decimator_tb;
   int          first_valid_word;
   int          first_valid_cycle = -1;
   string       words_seen = "";
+  int          expected_index = -1;
+  longint      expected_word = 0;
   string       case_name = "";
 
   // Clock, stopped at the level it holds when clock_running falls
@@ -134,7 +136,11 @@ module decimator_tb;
     index = (n >= RATIO) ? n / RATIO : 0;
     strobe_expected = (n >= RATIO) && (n % RATIO == 0);
     valid_expected = (index >= first_valid_word);
-    word_expected = (index >= 1) ? reference(index * RATIO - LATENCY) : 0;
+    if (index != expected_index) begin
+      expected_index = index;
+      expected_word = (index >= 1) ? reference(index * RATIO - LATENCY) : 0;
+    end
+    word_expected = expected_word;
 
     if (valid && first_valid_cycle < 0)
       first_valid_cycle = n;
@@ -179,6 +185,7 @@ module decimator_tb;
       bits[k] = 1'b0;
     first_valid_cycle = -1;
     words_seen = "";
+    expected_index = -1;
     enable = 1'b1;
     sync_edge = edge_count + 2;
     converting = 1'b1;
