@@ -91,7 +91,7 @@ Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` o
 
 ## Set-up
 
-You need the SKY130 PDK (sky130A under `$PDK_ROOT`), ngspice 45, Magic, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command, which checks the layout, runs the benches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 PDK (sky130A under `$PDK_ROOT`), ngspice 45, Magic, Icarus Verilog 13 for the decimator, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command, which checks the layout, runs the benches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Draw and extract the first integrator, and match its extracted netlist to its schematic:
 
@@ -115,14 +115,35 @@ The first integrator is drawn by `layout/integrator1.py`, which places every dev
 
 One metal2 channel runs the length of the cell and carries every net on its own track, with every port labelled at its right end and every inner net at its left end, so that benches can reach inner nets of the extracted netlist by their schematic names. The NMOS devices and C1 sit below the channel, and the PMOS devices, the resistors and the smaller capacitors above it, so that each terminal reaches its track by one metal3 drop. The input pair is a single ABBA array with dummies, the DAC1 sink, its reference and the copy that feeds the PMOS reference are a common-centroid ABCCBA array of separate units with dummies, and the DAC1 source and its reference an ABBA array. The four Rin units of each side are interleaved with the other side's, and the eight C1 units stand in the order PNNPPNNP. The extracted netlist keeps the capacitance of the wiring but no wire resistance.
 
+## Decimator
+
+The decimator in `rtl/decimator.sv` filters the bitstream with a sinc3 response and decimates it by 128, so it delivers one 22-bit word every 6.25 us. It runs on the modulator's clock and takes the same enable.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | the modulator's 20.48 MHz clock |
+| enable | input | asynchronous to clk, and low clears the decimator at once, with or without a clock |
+| bitstream | input | the modulator's bit, sampled on the rising edge of clk |
+| word[21:0] | output | unsigned, 0 with no ones, 2^20 at zero input (half ones) and 2^21 with all ones |
+| strobe | output | high for the one clock cycle that follows each new word |
+| valid | output | high from the first word whose whole response follows the 2 us wake, until enable falls |
+
+Every word is strobed, including the first three after enable rises, which are not valid because they hold bits from the wake. The fourth word is the first valid one, and valid rises with it on the 512th rising edge after the synchronised enable edge. The design notes give the timing in full.
+
+Run the decimator's self-checking testbench (Icarus Verilog, compared word by word against a reference model):
+
+    make decimator
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block, and the top level `modulator.sp` |
-| benches/ | plain ngspice testbenches, one per figure group |
+| rtl/ | the decimator in SystemVerilog |
+| benches/ | plain ngspice testbenches, one per figure group, and the decimator's testbench with its script |
+| scripts/ | the README results table, and the writer of the decimator's modulator bitstream case |
 | kawa_tally/ | the measurements that the benches' post scripts call (fraction of ones, decisions against the quantizer input, SNDR, wake time, loop margins) |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | layout/ | the script that draws the first integrator, and the step that prepares its extracted netlist for simulation |
-| tests/ | pytest cases of the measurements, and the planted faults |
+| tests/ | pytest cases of the measurements, their input cases, and the planted faults |
 | doc/ | design notes and the design review |
