@@ -5,7 +5,7 @@ DRAWN := signoff/integrator1.toml
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: sim layout test pytest signoff results
+.PHONY: sim layout flow test pytest signoff results
 
 # Whole modulator at half of full scale, one corner
 sim: layout
@@ -15,6 +15,10 @@ sim: layout
 layout:
 	$(PYTHON) layout/integrator1.py
 	signoff extract $(DRAWN) integrator1
+
+# Place and route the decimator, then time it at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) decimator_flow --corner typical
 
 # Measurement tests, the layout, then the whole sign-off
 test: pytest layout signoff
