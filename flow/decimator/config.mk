@@ -17,10 +17,10 @@ export FAST_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
-export CORE_UTILIZATION = 30
+export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.45
+export PLACE_DENSITY = 0.55
 
 # Run time
 export GPL_TIMING_DRIVEN = 0
