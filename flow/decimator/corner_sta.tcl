@@ -19,8 +19,8 @@ set_timing_derate -late 1.05
 # Paths for the record
 set report $::env(STA_REPORT)
 report_parasitic_annotation > $report
-report_checks -path_delay max -group_path_count 5 -fields {slew cap fanout} -digits 3 >> $report
-report_checks -path_delay min -group_path_count 5 -fields {slew cap fanout} -digits 3 >> $report
+report_checks -path_delay max -group_path_count 5 -sort_by_slack -fields {slew cap fanout} -digits 3 >> $report
+report_checks -path_delay min -group_path_count 5 -sort_by_slack -fields {slew cap fanout} -digits 3 >> $report
 report_check_types -max_slew -max_capacitance -max_fanout -violators >> $report
 
 # Constraint gaps
