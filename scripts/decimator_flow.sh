@@ -33,7 +33,6 @@ mkdir -p "$work"
 flow_log=$work/flow.log
 results=$work/results/sky130hd/decimator/base
 logs=$work/logs/sky130hd/decimator/base
-reports=$work/reports/sky130hd/decimator/base
 echo "decimator_flow: RTL $rtl"
 echo "decimator_flow: work in $work"
 
