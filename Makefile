@@ -5,7 +5,7 @@ DRAWN := signoff/integrator1.toml
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: sim layout decimator test pytest signoff results
+.PHONY: sim layout logic decimator flow test pytest signoff results
 
 # Whole modulator at half of full scale, one corner
 sim: layout
@@ -19,6 +19,13 @@ layout:
 # Decimator RTL against its reference model
 decimator:
 	signoff sim $(CONFIG) decimator --corner typical
+
+# Place and route the decimator, then time it at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) decimator_flow --corner typical
+
+# Logic: the decimator testbench and its routed flow
+logic: decimator flow
 
 # Measurement tests, the layout, then the whole sign-off
 test: pytest layout signoff

@@ -585,3 +585,50 @@ The modulator case holds the 257 bits decided at clock edges 32 to 288 after ena
 The planted fault `tests/faults/wake_counter_not_cleared.patch` clears the wake counter on a clock edge while enable is low, a slip that a bench with a free-running clock does not see. The cases with the clock running through the sleep still pass, while stopped_low, stopped_high and short_sleep read valid from the first word at cycle 128, which gives 1152 failures.
 
 The first run counted every sampled cycle as unknown, because Icarus 13 returns 1 from `$isunknown` inside an automatic task that has arguments or locals, even for known values. The testbench finds X and Z by a reduction XOR instead.
+
+## Decimator flow
+
+The decimator (`rtl/decimator.sv`) is placed and routed on sky130hd by the stock OpenROAD-flow-scripts (ORFS) at `$FLOW_HOME`, and the routed block is then timed at the slow and fast corners. `make flow` runs it as the command bench `decimator_flow` (`signoff sim signoff/kawa_tally.toml decimator_flow --corner typical`). You can also run `bash scripts/decimator_flow.sh` from the project's root. The flow works in `$SIGNOFF_DIR/orfs`, or in `build/decimator_flow/orfs` when it is run alone, and every run starts from an empty folder. DECIMATOR_RTL points the flow at another copy of the RTL.
+
+The design configuration is in `flow/decimator`:
+
+| File | Contents |
+|---|---|
+| config.mk | design, corners, floorplan and run-time settings |
+| constraint.sdc | clock, port delays, the enable exception and the derate |
+| tie_padding.tcl | one free site on each side of every conb_1 |
+| corner_sta.tcl | timing of the routed block at one corner |
+
+### Floorplan and settings
+
+The core is a square at 40% utilisation with a 2 um margin, so the die is 168.1 um on a side. After repair the 174 flip-flops and about 880 other logic cells fill 46% of the core. Global placement runs at a density of 0.55 and without its timing-driven and routability-driven modes, because the 48.8 ns period leaves about 29 ns of setup slack and the low density routes without help. A 30% core at a density of 0.45 routed as cleanly in the same CPU time, so the smaller die was kept.
+
+The flow repairs both corners that the bench judges (CORNERS = slow fast, with ss_n40C_1v60 and ff_n40C_1v95 from the PDK's Liberty) and repairs hold to a margin of 0.1 ns (HOLD_SLACK_MARGIN). Last-gasp setup repair is skipped. A conb_1 beside some cells breaks npc.2 in the sky130hd rules, so `tie_padding.tcl` pads it before every legalisation, in detailed placement, clock tree synthesis and global routing.
+
+The SDC sets a 48.828 ns clock on clk with 0.1 ns of uncertainty. bitstream and every output get 20% of the period (9.766 ns) against clk, a buf_4 drives each input and each output carries 10 fF. The port delays count from the ideal clock edge, and the tree's latency of 0.35 ns (fast) to 1.1 ns (slow) is small against these budgets. enable is asynchronous and passes a two-flop synchroniser, so the paths from the port are false. Its release reaches the other 172 flip-flops only through sync[1], and their recovery and removal checks from that flop are timed. The 5% derate (0.95 early, 1.05 late, on cells and nets) is part of the SDC, so the flow repairs against the same figures that the bench prints.
+
+### Timing and routing figures
+
+Each corner is timed in its own OpenROAD session, with `6_final.odb`, that corner's Liberty alone, the SDC with propagated clocks, the SPEF that the flow's final report extracts with OpenRCX, and the derate. The slack is the worst of every check, recovery and removal included. Note that the flow extracts one nominal RC corner, so neither corner is timed with max or min RC. About 106 drivers carry no parasitics because they drive nothing (unused adder outputs, the clock tree's dummy loads and a tie cell's unused output), and no driver is partly annotated. route_violations is the last violation count in the detailed router's log (`5_2_route.log`), which follows any rerun after antenna repair. The script fails when a step, a result file or a figure is missing. Path reports are left in `orfs/timing_slow.rpt` and `orfs/timing_fast.rpt`.
+
+`signoff sim signoff/kawa_tally.toml decimator_flow --corner typical`, run at 2026-12-22 04:08 UTC on commit 0182ef0 with the RTL of commit 1afdb3b, printed:
+
+| Figure | Value | Worst path |
+|---|---|---|
+| setup_slack_slow_ns | 29.381 | bitstream to integ1[21], the input budget and the carry chain |
+| hold_slack_slow_ns | 0.5983 | sync[0] to sync[1] |
+| setup_slack_fast_ns | 36.425 | bitstream to integ1[21] |
+| hold_slack_fast_ns | 0.1097 | sync[0] to sync[1] |
+| route_violations | 0 | |
+
+The detailed router starts from 172 violations and clears them in its fourth iteration. The worst hold path is the synchroniser's direct connection from Q to D, just above the flow's repair margin.
+
+The routed layout is in `doc/decimator_layout.png` (li1, met1 to met5 and the outline). `$PYTHON_EXE scripts/decimator_layout.py GDS PNG` draws it from the flow's `6_final.gds`.
+
+### CPU time
+
+That run took 2:53 of wall time and 263 s of CPU time (246 s user, 17 s system) with two threads. Pin access takes about 66 s of CPU twice, once in global routing and again in detailed routing, and the detailed routing itself 46 s. No other step takes more than 6 s. `detailed_route -no_pin_access` reuses the access points of global routing and saved 60 s of CPU here with the same routing, but it is not used, because it trusts access points that the repair after global routing may have moved.
+
+### Failures and fixes
+
+No step of the flow failed, on the RTL or on the stand-in of the same interface that the flow was first brought up on. The first layout image showed outlines only, because the last argument of `save_image_with_options` asks for monochrome. It is False now.
