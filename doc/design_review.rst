@@ -63,8 +63,9 @@ that part.
      - breaks the meaning of the valid flag
      - Enable is synchronised by two flip-flops and the count starts at the
        synchronised edge.
-     - the decimator bench, with enable edges at several clock phases (pending
-       with the decimator)
+     - ``decimator``: every case raises enable at eight phases of the clock
+       period, and checks that valid rises on the 512th rising edge after the
+       synchronised edge; row decimator_failures
    * - 6
      - The phase-margin rows need the differential, CMFB and bias loops
        broken for a probe, but those loops close inside cells, and a probe
@@ -128,8 +129,10 @@ that part.
      - breaks the meaning of the valid flag
      - Enable low clears the synchroniser, the wake counter and the valid
        flag asynchronously, with the release synchronised to the clock.
-     - a decimator bench case that stops the clock before enable falls and
-       restarts it after enable rises (pending with the decimator)
+     - ``decimator``: cases with the clock stopped low and stopped high before
+       enable falls and restarted after it rises, and a 5 ns enable pulse with
+       no clock edge; row decimator_failures, and the planted fault (the wake
+       counter cleared only on a clock edge) that the row catches
    * - 15
      - Under Gear integration with a 2 ns step limit the StrongARM resolved
        against 570 mV at its own inputs (v2 at -225 mV, typical, -0.5 of full

@@ -91,7 +91,7 @@ Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` o
 
 ## Set-up
 
-You need the SKY130 PDK (sky130A under `$PDK_ROOT`), ngspice 45, Magic, Icarus Verilog 13 for the decimator, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command, which checks the layout, runs the benches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 PDK (sky130A under `$PDK_ROOT`), ngspice 45, Magic, Icarus Verilog 13 for the decimator, Yosys, OpenROAD and OpenROAD-flow-scripts (under `$FLOW_HOME`) for its routed flow, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command, which checks the layout, runs the benches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Draw and extract the first integrator, and match its extracted netlist to its schematic:
 
@@ -130,9 +130,11 @@ The decimator in `rtl/decimator.sv` filters the bitstream with a sinc3 response 
 
 Every word is strobed, including the first three after enable rises, which are not valid because they hold bits from the wake. The fourth word is the first valid one, and valid rises with it on the 512th rising edge after the synchronised enable edge. The design notes give the timing in full.
 
-Run the decimator's self-checking testbench (Icarus Verilog, compared word by word against a reference model):
+Run the decimator's self-checking testbench (Icarus Verilog, compared word by word against a reference model), then place and route it with the PDK's stock OpenROAD flow on sky130_fd_sc_hd at 20.48 MHz and time it at the slow and fast corners with a 5% derate:
 
-    make decimator
+    make logic
+
+`make decimator` and `make flow` run the two steps alone.
 
 ## Layout of the repository
 
@@ -140,8 +142,9 @@ Run the decimator's self-checking testbench (Icarus Verilog, compared word by wo
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block, and the top level `modulator.sp` |
 | rtl/ | the decimator in SystemVerilog |
+| flow/ | the decimator's OpenROAD flow settings, constraints and corner timing script |
 | benches/ | plain ngspice testbenches, one per figure group, and the decimator's testbench with its script |
-| scripts/ | the README results table, and the writer of the decimator's modulator bitstream case |
+| scripts/ | the README results table, the decimator's flow script and layout plot, and the writer of the decimator's modulator bitstream case |
 | kawa_tally/ | the measurements that the benches' post scripts call (fraction of ones, decisions against the quantizer input, SNDR, wake time, loop margins) |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | layout/ | the script that draws the first integrator, and the step that prepares its extracted netlist for simulation |
