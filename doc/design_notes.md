@@ -333,7 +333,7 @@ No block failed or missed a row at a crossed corner on the circuits as they are 
 | clock_stop, clock_restart | 1 s, 2 s | the clock is held low between these times, each placed in a low phase |
 | period | 1/20.48 MHz | clock period |
 
-The `modulator` bench starts from sleep, raises enable at cycle 0 and counts the bits decided at rising edges 32 to 287. Each bit is read at the next rising edge, half a period after the falling edge that retimed it. Over the same window the bench prints wrong_decisions, the number of bits whose sign disagrees with v2p - v2n at the edge that decided them by more than 55 mV. The dead band is five times the sigma of the quantizer's trip point, which was 11.0 mV over 30 mismatch samples at typical (mean 0.4 mV, extremes -16 and +22 mV) in runs made by hand of the quantizer with the bias and clocking cells of the `quantizer` bench on a ramp of 0.5 mV a cycle. The hysteresis, at most about 0.05 mV, adds nothing. In a run without mismatch the dead band is 5 mV instead, as the failures below explain. The project rows `decisions` and `decisions_mismatch` hold wrong_decisions at zero on every run of the bench.
+The `modulator` bench starts from sleep, raises enable at cycle 0 and counts the bits decided at rising edges 32 to 287. Each bit is read at the next rising edge, half a period after the falling edge that retimed it. Over the same window the bench prints wrong_decisions, the number of bits whose sign disagrees with v2p - v2n at the edge that decided them by more than 5 mV about the quantizer's trip point. In a run without mismatch the trip point lies within 0.03 mV of zero (`quantizer`), so the band is centred on zero. In a mismatch sample the trip point is the threshold on v2 that the fewest of the sample's own 256 decisions disagree with (the middle of the range where several tie), printed as trip_point_mv. A fitted trip point more than 55 mV from zero, five times the 11.0 mV sigma of the quantizer's trip point over 30 mismatch samples at typical, fails the run, because it is no longer an offset. The hysteresis, at most about 0.05 mV, and the movement of v2 between the clock edge and the decision, below 1 mV, fit inside the 5 mV band. The former check used a 55 mV band about zero in mismatch runs, which saw only 27 to 43% of the edges there, and whose misses in each sample lay on one side of zero as an offset makes them. The project rows `decisions` and `decisions_mismatch` hold wrong_decisions at zero on every run of the bench.
 
 | `modulator` run | ones | wrong_decisions | v1_peak_v | v2_peak_v | power_mw |
 |---|---|---|---|---|---|
@@ -454,7 +454,20 @@ The extraction holds capacitance only. The largest additions are on the integrat
 
 The differential margin moves by 0.4 degrees or less and the noise by less than 0.1 uVrms at every corner. The CMFB margin rises by 3.0 to 8.3 degrees. The added output capacitance lowers both crossovers by about the same factor, 0.69 to 0.73 (88.2 to 62.6 MHz differential and 24.6 to 17.4 MHz common mode at typical), so the non-dominant poles of the CMFB loop, at the folding nodes and in the sense network, sit further beyond its crossover. The gain is largest at fast, where the schematic's CMFB margin was lowest. The locked row integrator1_pm_diff reads 78.7 to 81.2 degrees on the extracted netlist in `signoff run signoff/integrator1.toml` of 2026-12-21 14:04 UTC, which ended in SIGNOFF PASS with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the planted layout fault caught. The figures of the whole modulator with the extracted first integrator are in the README, from the sign-off run named there.
 
-The whole modulator with the extracted first integrator was signed off in the clean-clone CI run of commit 18d92c8 (`signoff run signoff/kawa_tally.toml`, spec check ended 2026-12-21 15:33 UTC, SIGNOFF OPEN with 36 of 44 items met and the planted CMFB fault caught). Against the run of 07:17 UTC, whose schematic carried estimated wire loads, the fraction of ones, the decisions, the DAC1 rows, the power (1.1457 against 1.1444 mW) and the noise agree, and the offset sigma reads 1.15 mV against 1.14 mV. The wake time is one to three clock periods later at every corner: 1.025 us at typical (0.928 before), 1.172 us at slow (1.025), 1.123 us at slow_hot (1.074) and 0.879 us at fast (0.830). Which of the wake bench's conditions sets the later period was not examined. Five of the six mismatch samples read 1.025 to 1.074 us, and sample 4 reads 1.367 us because it started from the latched sleep state described under Sleep state. The integrator swings fell, at fast from 0.224 V to 0.177 V on v1 and from 0.235 V to 0.144 V on v2. The extracted C1 is 4.2% larger, which lowers the first integrator's coefficient, but the swing change was not traced further.
+The whole modulator with the extracted first integrator was signed off in the clean-clone CI run of commit 18d92c8 (`signoff run signoff/kawa_tally.toml`, spec check ended 2026-12-21 15:33 UTC, SIGNOFF OPEN with 36 of 44 items met and the planted CMFB fault caught). Against the run of 07:17 UTC, whose schematic carried estimated wire loads, the fraction of ones, the decisions, the DAC1 rows, the power (1.1457 against 1.1444 mW) and the noise agree, and the offset sigma reads 1.15 mV against 1.14 mV. The wake time is one to three clock periods later at every corner: 1.025 us at typical (0.928 before), 1.172 us at slow (1.025), 1.123 us at slow_hot (1.074) and 0.879 us at fast (0.830). The condition that sets it is traced below. Five of the six mismatch samples read 1.025 to 1.074 us, and sample 4 reads 1.367 us because it started from the latched sleep state described under Sleep state. The integrator swings fell, at fast from 0.224 V to 0.177 V on v1 and from 0.235 V to 0.144 V on v2. The extracted C1 is 4.2% larger, which lowers the first integrator's coefficient. Where the peaks come from is traced below.
+
+The wake bench was run again on the present circuits at typical and slow, with the schematic and with the extracted first integrator (`signoff sim signoff/kawa_tally.toml wake --corner typical,slow`, with and without --schematic, 2026-12-22 04:23 to 04:30 UTC), and each clock period after enable was checked against the wake conditions one at a time. In all four runs the first integrator's common mode is the last condition to hold, after the supply current, the second integrator's common mode and the reset:
+
+| Run | Wake (us) | Last period out of the window, per condition: current, v1 common mode, v2 common mode, reset |
+|---|---|---|
+| typical, schematic | 0.928 | 11, 17, 13, 13 |
+| typical, extracted | 1.025 | 12, 19, 14, 13 |
+| slow, schematic | 1.025 | 17, 19, 19, 16 |
+| slow, extracted | 1.172 | 19, 22, 20, 16 |
+
+Reset falls in the same period in both netlists. After it, v1's common mode settles more slowly with the extracted netlist: at typical it dips to 0.8837 V (0.8876 V on the schematic) and re-enters the 10 mV window two periods later, and at slow it is still 1.002 V in period 19 (0.914 V on the schematic) and re-enters three periods later. The extracted wiring lowers the CMFB loop's crossover by about 0.7 (the table above), which slows this settling in proportion. The wake rows keep 0.83 us or more of margin.
+
+The v2 peak was read cycle by cycle in the modulator bench at fast and -0.5 of full scale, the row's worst point, with the schematic and with the extracted first integrator (2026-12-22 04:31 to 04:40 UTC, on the present circuits). Both peaks come from a few excursions, each after the rare run of three ones that the -0.5 input leaves between its runs of zeros: 0.178 V in cycle 59 on the schematic (seven cycles within 10% of it) and 0.193 V in cycle 212 extracted (four cycles). The 95th percentile of the cycle peaks is 0.149 V and 0.137 V. The peak of a 256-cycle window is therefore set by whichever of these excursions falls inside it, and moves by tens of millivolts between two netlists that differ little in the typical swing. The former drop from 0.235 to 0.144 V came from circuits since changed and was not run again.
 
 A modulator run of 30 clock cycles at typical took 120 s of CPU time with the schematic, 216 s with Magic's netlist as extracted, 176 s with its capacitors left out and 169 s with its fingers merged, so the finger merge is kept and every capacitor stays. A whole modulator run at typical took about 30 minutes on the slower host before the merge, and the main configuration now multiplies every time-out by four. In the CI run above, on the slower host, the main spec check took 5225 s, against 3600 s for the schematic in the CI run of 09:36 UTC on the same kind of host.
 
