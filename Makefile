@@ -5,11 +5,16 @@ DRAWN := signoff/integrator1.toml
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: sim layout test pytest signoff results
+.PHONY: sim model layout test pytest signoff results
 
 # Whole modulator at half of full scale, one corner
 sim: layout
 	signoff sim $(CONFIG) modulator --corner $(CORNER) --samples 0
+
+# Loop model from the block runs, at the corners of its rows
+model: layout
+	signoff sim $(CONFIG) model --corner typical
+	signoff sim $(CONFIG) model --corner slow
 
 # Draw and extract integrator1, then match its netlist to the schematic
 layout:

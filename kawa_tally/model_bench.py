@@ -71,18 +71,18 @@ class BenchError(RuntimeError):
 
 # Decks
 
-def write_deck(name, folder, header, netlist):
+def write_deck(name, folder, header, netlist, decks=DECKS):
     """Copy a block deck into the run folder with the corner's models and the cells."""
-    template = (DECKS / f"{name}.sp").read_text().splitlines()
+    template = (decks / f"{name}.sp").read_text().splitlines()
     lines = [template[0], f".include {header}", f".include {netlist}", *template[1:]]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def run_deck(name, folder, header, netlist):
+def run_deck(name, folder, header, netlist, decks=DECKS):
     """Run one deck in ngspice and return its log, failing on any error."""
-    deck = write_deck(name, folder, header, netlist)
+    deck = write_deck(name, folder, header, netlist, decks)
     print(f"running {name}", flush=True)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,

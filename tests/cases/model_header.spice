@@ -1,0 +1,1 @@
+* no models are needed by the broken deck
