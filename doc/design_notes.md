@@ -576,7 +576,7 @@ With ideal OTAs, the fitted values give a loop filter of k2/(sT)^2 + k1/(sT) + k
 
 ### Results
 
-The runs were `signoff sim signoff/kawa_tally.toml model --corner typical --out /work/runs/model/final_typical` started at 2026-12-22 04:25 UTC and the same at slow started at 04:26 UTC, on the commit that added this section, with the first integrator extracted.
+The runs were `signoff sim signoff/kawa_tally.toml model --corner typical`, started at 2026-12-22 04:25 UTC, and the same at slow, started at 04:26 UTC, on commit 99efc38 with the first integrator extracted.
 
 | Figure | Typical | Slow | Transistors at typical (`modulator`) |
 |---|---|---|---|
@@ -587,7 +587,7 @@ The runs were `signoff sim signoff/kawa_tally.toml model --corner typical --out 
 | v1_peak_v | 0.1389 | 0.1016 | 0.137 (slow 0.100) |
 | v2_peak_v | 0.0952 | 0.0638 | 0.093 (slow 0.069) |
 
-The model meets the 70 dB of model_sndr at slow and misses the 76 dB stretch. Every fraction of ones lies within 0.004 of the transistors, against the 0.015 of the agreement goals. Without the input noise the slow corner reads 71.5 dB. With ideal OTAs and ideal timing as well it reads 81.2 dB, and with ideal OTAs alone 67.5 dB, so at slow the excess delay and the coefficients set the SNDR more than the OTAs do. One run of 65,536 cycles varies by about 1 to 2 dB with small changes of any parameter, so read a difference below that as noise.
+The model meets the 70 dB of model_sndr at slow and misses the 76 dB stretch. Every fraction of ones lies within 0.004 of the transistors, against the 0.015 of the agreement goals. Without the input noise the slow corner reads 71.5 dB. Without the noise and with ideal OTAs it reads 67.5 dB, and 81.2 dB once the quantizer's timing is ideal too, so at slow the excess delay and the coefficients set the SNDR more than the OTAs do. Runs of 16,384 cycles moved by up to 2 dB with small changes of the parameters, so read a difference of that size as noise.
 
 | Corner | CPU time of `signoff sim` (s) | ngspice (s) | Python (s) |
 |---|---|---|---|
