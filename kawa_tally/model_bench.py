@@ -318,10 +318,10 @@ def trip(inputs, decided, upwards):
 
 def blocks_from_runs(folder, vdd):
     """Read every block run in folder and return the model's parameters with the fit errors."""
-    ac_log = (folder / "blocks_ac.log").read_text() if (folder / "blocks_ac.log").is_file() else None
-    if ac_log is None:
+    log = folder / "blocks_ac.log"
+    if not log.is_file():
         raise BenchError(f"{folder}: no log of blocks_ac")
-    values = logged_values(ac_log, OP_NAMES)
+    values = logged_values(log.read_text(), OP_NAMES)
     frequency, ac = raw.read_ac(folder / "model_ac.raw",
                                 ["vin", "v1", "v2", "i(c1_unit)", "i(c2_unit)", "i(cc1_unit)", "i(cs1_unit)",
                                  "i(cc2_unit)", "i(cs2_unit)"])
