@@ -5,11 +5,20 @@ DRAWN := signoff/integrator1.toml
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: sim layout logic decimator flow test pytest signoff results
+.PHONY: sim model sine layout logic decimator flow test pytest signoff results
 
 # Whole modulator at half of full scale, one corner
 sim: layout
 	signoff sim $(CONFIG) modulator --corner $(CORNER) --samples 0
+
+# Loop model from the block runs, at the corners of its rows
+model: layout
+	signoff sim $(CONFIG) model --corner typical
+	signoff sim $(CONFIG) model --corner slow
+
+# Transistor sine at -6 dBFS over 4096 cycles, about an hour a corner
+sine: layout
+	signoff sim $(CONFIG) sine --corner typical,slow -j 2
 
 # Draw and extract integrator1, then match its netlist to the schematic
 layout:

@@ -645,3 +645,79 @@ That run took 2:53 of wall time and 263 s of CPU time (246 s user, 17 s system) 
 ### Failures and fixes
 
 No step of the flow failed, on the RTL or on the stand-in of the same interface that the flow was first brought up on. The first layout image showed outlines only, because the last argument of `save_image_with_options` asks for monochrome. It is False now.
+
+## Loop model
+
+The loop model (`kawa_tally/model.py`) simulates the modulator in continuous time from parameters that the `model` bench fits to block runs at each corner. You run it with `make model`, which signs off the bench at typical and slow, or with `signoff sim signoff/kawa_tally.toml model --corner slow`. The bench (`python3 -m kawa_tally.model_bench`) writes the three decks of `benches/model` into its run folder with the corner's models and cells, runs them in ngspice, fits the parameters, prints them as a table in its log, runs the loop and prints sndr_db, ones_m05, ones_0, ones_p05, v1_peak_v and v2_peak_v. It exits non-zero when a deck fails, a raw file or a logged value is missing or not finite, the fit misses the transfers by more than 1 dB or 5 degrees below 10 MHz, or a parameter leaves its plausible range (the last column of the bench's table). The command names all five cells, because its decks hold every block of the loop and `$SIGNOFF_NETLIST` carries only the cells named.
+
+### Equations
+
+The model works on the half circuit, one side's deviation from 0.9 V, with each integrator written in its inverting form. The input reaches the virtual ground x1 of integrator1 as u = -vin/2 through Rin, C1 joins x1 to the output y1, and OTA1 is a transconductance gm1 whose current passes a second pole of time constant pole1 before it reaches y1, which carries r_out1 and c_out1. y1 drives R2 into the virtual ground x2 of integrator2, Rz and C2 in series join x2 to y2, and OTA2 is built as OTA1. The differential outputs are v1 = 2 y1 and v2 = -2 y2. With d = +1 for a bit of one and -1 for a zero, DAC1 drives dac1 d into x1 and DAC2 drives -dac2 d into x2. These nodes give the linear state equations C dv/dt = -G v + B w, where w holds u, d and the two OTA currents beyond their limits.
+
+Each clock period is cut into 32 steps, and the equations are stepped exactly under a held input (matrix exponential). The quantizer decides d from v2 at the sampling edge, against offset plus or minus half the hysteresis, and the DAC changes dac_delay after that edge (plus half of dac_skew on a rising bit, minus half on a falling one), placed exactly inside its step. A period is first computed as a whole from its linear responses. If any step of it carries an OTA current beyond its slew limit or an output beyond its swing, the period is computed again in 256 steps with each OTA current clipped to its limit and each output to its swing. The input-referred noise is a white source on u, drawn from a numpy generator with a fixed seed.
+
+sndr_db is the SNDR of the bitstream for a -6 dBFS sine at 10 kHz over 65,536 cycles, with a Hann window over the 80 kHz band (`kawa_tally.measure.sndr_db`). The fractions of ones count decisions 32 to 287 at -0.5, 0 and +0.5 of full scale, the window of the `modulator` bench, from zero states. The peaks are the largest |v1|/2 and |v2|/2 at any step of those three windows, which the `modulator` bench reads as the larger deviation of either side from 0.9 V.
+
+### Block decks and parameters
+
+| Deck | What it holds | What it sets |
+|---|---|---|
+| blocks_ac | bias cell, both integrators as in the modulator, quantizer with its clock low as the load of v2, the input through 100 Ohm and 1 pF, bit held high, inductors from each virtual ground to its output for the DC point, a full-scale DC input that balances DAC1 | unit resistors and capacitors, DAC currents from the inductor and resistor currents, v1/vin and v2/v1 from 10 Hz to 1 GHz, input noise from 20 Hz to 80 kHz (sparse solver) |
+| blocks_step | the same blocks with the capacitor plates off the outputs and stepped by 0.5 V differential through 200 Ohm | slew rate of each output near the common mode, and its range |
+| quantizer_timing | the `quantizer` bench's set-up, shortened to 50 periods | sampling edge to bit edge for each direction, sampling edge to latch decision, trip points on a ramp of 50 uV a cycle |
+
+| Parameter | Set by | Typical | Slow |
+|---|---|---|---|
+| r_in, r2, r_z (kOhm) | four, eight and two units in blocks_ac | 50.00, 159.99, 44.00 | 54.89, 175.62, 48.30 |
+| c1 (pF) | fit of v1/vin, 8.9995 pF drawn at typical, 10.0913 pF at slow | 9.492 | 10.605 |
+| gm1 (mS), r_out1 (kOhm), pole1 (ns) | fit of v1/vin | 0.970, 358.9, 1.94 | 0.987, 310.8, 2.04 |
+| c_out1 (pF) | drawn compensation and sense capacitors, measured as units | 1.152 | 1.298 |
+| c_in1 (pF) | fit of v1/vin | 2.505 | 2.594 |
+| c2 (pF) | fit of v2/v1, 0.8294 pF drawn at typical, 0.9371 pF at slow | 0.798 | 0.894 |
+| gm2 (mS), r_out2 (kOhm), pole2 (ns) | fit of v2/v1 | 0.1065, 743.8, 2.81 | 0.0957, 902.7, 3.44 |
+| c_out2, c_in2 (pF) | fit of v2/v1 | 0.351, 0.029 | 0.333, 0.033 |
+| slew1, slew2 (uA per side) | output capacitance times half the differential slew rate of blocks_step | 30.8, 7.79 | 28.3, 5.89 |
+| swing1, swing2 (V per side) | output range in blocks_step | 0.832, 0.833 | 0.749, 0.767 |
+| dac1, dac2 (uA) | blocks_ac operating point | 10.010, 0.5249 | 9.091, 0.4418 |
+| dac_delay, dac_skew (ns) | quantizer_timing | 24.772, -0.025 | 24.956, -0.055 |
+| decision_delay (ns) | quantizer_timing, the slower direction | 0.368 | 0.512 |
+| hysteresis, offset (mV) | quantizer_timing | 0.001, -0.025 | 0.051, 0.000 |
+| noise_density (nV/rtHz) | blocks_ac, 39.13 and 36.12 uVrms over the band | 138.4 | 127.7 |
+
+The transfer alone can't tell integrator1's output capacitance from its virtual-ground capacitance, since the fit reached the same error with c_out1 anywhere from 1 fF to 1.1 pF. c_out1 is therefore held at the drawn capacitors, and the rest of the node's capacitance lands in c_in1. The output range of blocks_step is the full excursion of a railed output, so the swing limits never act at the levels that the loop reaches. The hysteresis and offset are limited by the ramp's step of 50 uV. The fit stops at 100 MHz, because the extracted first integrator passes the input to v1 at a flat -34 dB above 30 MHz (wiring capacitance across Rin), and the bench holds the fit within 1 dB and 5 degrees below 10 MHz (0.69 dB and 2.7 degrees at typical, 0.88 dB and 3.1 degrees at slow).
+
+With ideal OTAs, the fitted values give a loop filter of k2/(sT)^2 + k1/(sT) + k0 with k2 = 1, k1 = 2.35 and k0 = 1.17 at typical, near the 2.3 and 1.16 that the design sets there, and k1 = 2.74 and k0 = 1.64 at slow. Note that DAC2 reads 0.4418 uA at slow against 9.091/19 = 0.4785 uA, 7.7% below DAC1's nineteenth, while it is within 0.4% of it at typical. That moves the slow corner's coefficients further than the RC products alone would.
+
+### Results
+
+The runs were `signoff sim signoff/kawa_tally.toml model --corner typical`, started at 2026-12-22 04:25 UTC, and the same at slow, started at 04:26 UTC, on commit 99efc38 with the first integrator extracted.
+
+| Figure | Typical | Slow | Transistors at typical (`modulator`) |
+|---|---|---|---|
+| sndr_db | 75.11 | 70.92 | |
+| ones_m05 | 0.25391 | 0.25000 | 0.25000 |
+| ones_0 | 0.50000 | 0.50000 | 0.49609 |
+| ones_p05 | 0.75000 | 0.75000 | 0.75000 |
+| v1_peak_v | 0.1389 | 0.1016 | 0.137 (slow 0.100) |
+| v2_peak_v | 0.0952 | 0.0638 | 0.093 (slow 0.069) |
+
+The model meets the 70 dB of model_sndr at slow and misses the 76 dB stretch. Every fraction of ones lies within 0.004 of the transistors, against the 0.015 of the agreement goals. Without the input noise the slow corner reads 71.5 dB. Without the noise and with ideal OTAs it reads 67.5 dB, and 81.2 dB once the quantizer's timing is ideal too, so at slow the excess delay and the coefficients set the SNDR more than the OTAs do. Runs of 16,384 cycles moved by up to 2 dB with small changes of the parameters, so read a difference of that size as noise.
+
+| Corner | CPU time of `signoff sim` (s) | ngspice (s) | Python (s) |
+|---|---|---|---|
+| typical | 75.3 | 62.9 | 5.7 |
+| slow | 90.4 | 78.4 | 5.4 |
+
+The CPU times come from `/usr/bin/time` around the runs above on the shared 8-core host. Two earlier runs of the same code took 60.8 s and 73.9 s.
+
+`tests/test_model.py` checks the model against ideal blocks (`model.textbook`), whose loop filter gives the noise transfer (1 - 1/z)^2. The SQNR at -6 dBFS must lie within 6 dB below and 2 dB above the 88.2 dB of the linear theory for a second-order one-bit modulator at OSR 128, and within 2 dB of a discrete-time modulator with that noise transfer (84.5 dB and 85.1 dB now). Each fraction of ones must lie within 1/256 of 0.25, 0.5 and 0.75. Halving the OTA gain from 10, doubling the excess delay from 6 ns or doubling the hysteresis from 20 mV must lower the SQNR, and the last two must raise the peak of v2. The stored typical block runs in `tests/cases/model_blocks` must fit within the bench's limits, and each missing, cut or garbled file, an out-of-range parameter and a deck that fails in ngspice must raise.
+
+### Failures and fixes
+
+- ngspice run by hand on the bench's decks failed with "could not find a valid modelname" on the bias cell's wide device, because the kit needs the compatibility mode that signoff's start-up file sets. The bench takes that file from signoff's environment, so it runs only under signoff.
+- With `cell = "integrator1"`, `$SIGNOFF_NETLIST` held integrator1 alone. The bench now names all five cells.
+- With zero input and the bit held, OTA1 carried DAC1's 10 uA through the servo inductors with 18 mV between its inputs, far from the balanced operating point of conversion. A full-scale DC input balances DAC1 now.
+- A one-pole OTA missed v2/v1 by 2.7 dB and 12 degrees at 25 MHz. Each OTA has a second pole now.
+- The free fit put c_out1 at 1 fF, which made the slew limit of OTA1 a few nanoamperes. c_out1 is held at the drawn capacitors.
+- At slow the latch decides 0.455 ns after a rising and 0.512 ns after a falling edge, so one check of the spread over both directions failed. Each direction is checked on its own.
+- Ideal blocks with a transconductance of 10 S and 1 fF nodes were unstable with their second pole, and the run overflowed into NaN without an error. The model now rejects a state matrix that grows over a period and a state that is not finite, and the ideal blocks use 0.1 S and 10 fF.
