@@ -260,7 +260,8 @@ def quantizer_figures(time, traces, vdd):
     edges = measure.rising_edges(time, traces["v(clk)"], vdd / 2)
     if len(edges) < 48:
         raise BenchError(f"the gated clock rose {len(edges)} times, 48 expected")
-    bit_times, bit_rising = level_crossings(time, traces["v(bit)"], vdd / 2)
+    # The DAC pairs switch where bit and bit_b cross, whatever either edge does alone
+    bit_times, bit_rising = level_crossings(time, traces["v(bit)"] - traces["v(bit_b)"], 0.0)
     decision_times, _ = level_crossings(time, traces["v(xq.srq)"], vdd / 2)
 
     # Sampling edge to the bit edge half a period later, and to the latch decision
@@ -276,6 +277,15 @@ def quantizer_figures(time, traces, vdd):
         if len(values) < 3 or np.ptp(values) > 0.02e-9:
             raise BenchError("the quantizer's delays are missing or vary from edge to edge while the input alternates")
     rising, falling = delays["bit", True], delays["bit", False]
+
+    # Take the skew from the retiming edge, because the sampling edges of this run's clock alternate by
+    # some tens of picoseconds in their interpolated times, which the mean delay averages out
+    retiming = measure.rising_edges(time, vdd - traces["v(clk)"], vdd / 2)
+    after_retiming = {True: [], False: []}
+    for edge in edges[list(ALTERNATE_EDGES)]:
+        fall = retiming[retiming > edge][0]
+        later = bit_times > fall
+        after_retiming[bool(bit_rising[later][0])].append(bit_times[later][0] - fall)
     decisions = [max(np.mean(delays["decision", True]), np.mean(delays["decision", False]))]
 
     # Decisions on the ramp, read from the latch a quarter period after each edge
@@ -287,7 +297,7 @@ def quantizer_figures(time, traces, vdd):
     trip_down = trip(inputs[ramp_edges > top + 2 * QUANTIZER_TCLK], decided[ramp_edges > top + 2 * QUANTIZER_TCLK], False)
     return {
         "dac_delay": (np.mean(rising) + np.mean(falling)) / 2,
-        "dac_skew": np.mean(rising) - np.mean(falling),
+        "dac_skew": np.mean(after_retiming[True]) - np.mean(after_retiming[False]),
         "decision_delay": float(np.mean(decisions)),
         "hysteresis": max(trip_up - trip_down, 0.0),
         "offset": (trip_up + trip_down) / 2,
@@ -334,7 +344,7 @@ def blocks_from_runs(folder, vdd):
 
     time, step = raw.read(folder / "model_step.raw", ["v(v1p)", "v(v1n)", "v(v2p)", "v(v2n)"])
     large = step_figures(time, step)
-    time, quantizer = raw.read(folder / "model_quantizer.raw", ["v(clk)", "v(xq.srq)", "v(bit)", "v(ramp)"])
+    time, quantizer = raw.read(folder / "model_quantizer.raw", ["v(clk)", "v(xq.srq)", "v(bit)", "v(bit_b)", "v(ramp)"])
     timing = quantizer_figures(time, quantizer, vdd)
 
     blocks = model.Blocks(

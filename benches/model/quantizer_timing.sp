@@ -61,8 +61,8 @@ xoutn bit_out bit 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.169 as=0.169 pd
 .tran 0.5n {tstop} 0 0.5n
 
 .control
-save v(clk) v(xq.srq) v(bit) v(ramp)
+save v(clk) v(xq.srq) v(bit) v(bit_b) v(ramp)
 run
-write model_quantizer.raw v(clk) v(xq.srq) v(bit) v(ramp)
+write model_quantizer.raw v(clk) v(xq.srq) v(bit) v(bit_b) v(ramp)
 .endc
 .end
