@@ -1,10 +1,10 @@
 sine: bitstream of a -6 dBFS sine, for the harmonics of the transistor loop
 .include modulator_setup.sp
 
-* Tone on bin 5 of 4096 cycles (25 kHz), read from cycle 68
+* Tone on bin 3 of 4096 cycles (15 kHz), read from cycle 68
 .param input_fraction=0
 .param sine_amplitude=0.5
-.param sine_frequency={5/(4096*period)}
+.param sine_frequency={3/(4096*period)}
 
 .tran 0.5n {4165.5*period}
 .option method=gear

@@ -90,13 +90,14 @@ def wrong_decisions(time, bit, difference, edges, first, count, threshold, dead_
     return int(np.count_nonzero(wrong))
 
 
-def sndr_db(bits, sample_rate, tone, band, signal_bins=3):
+def sndr_db(bits, sample_rate, tone, band, signal_bins=3, dc_bins=None):
     """SNDR of a bitstream (levels +1/-1 or 1/0) through a Hann window, in dB.
 
     The tone must fall on a bin. Power within signal_bins of the tone is signal,
-    the rest of the band noise and distortion, with the lowest bins (DC leakage)
-    left out.
+    the rest of the band noise and distortion, with the lowest dc_bins (DC
+    leakage, signal_bins unless given) left out.
     """
+    dc_bins = signal_bins if dc_bins is None else dc_bins
     samples = np.asarray(bits, dtype=float)
     length = len(samples)
     if length < 64:
@@ -107,24 +108,26 @@ def sndr_db(bits, sample_rate, tone, band, signal_bins=3):
         raise MeasureError(f"the tone {tone} Hz is not coherent with {length} samples")
     tone_bin = int(round(tone_bin))
     band_bin = int(np.floor(band / resolution))
-    if not signal_bins < tone_bin <= band_bin - signal_bins:
+    if not (tone_bin - signal_bins >= max(dc_bins, 1) and tone_bin <= band_bin - signal_bins):
         raise MeasureError("the tone must lie inside the band")
 
     # Window and power spectrum
     window = np.hanning(length)
     spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
     signal = spectrum[tone_bin - signal_bins:tone_bin + signal_bins + 1].sum()
-    noise = spectrum[signal_bins:band_bin + 1].sum() - signal
+    noise = spectrum[dc_bins:band_bin + 1].sum() - signal
     if noise <= 0 or signal <= 0:
         raise MeasureError("no noise or no signal in the band")
     return float(10 * np.log10(signal / noise))
 
 
-def harmonics_dbc(bits, sample_rate, tone, orders=(2, 3), signal_bins=2):
+def harmonics_dbc(bits, sample_rate, tone, orders=(2, 3), signal_bins=1):
     """Power of each harmonic of the tone against the tone's, through a Hann window, in dBc.
 
     Each harmonic is the power within signal_bins of its bin, after folding
-    about half the sample rate. It must lie clear of the tone's own bins.
+    about half the sample rate. A coherent tone through a Hann window fills
+    exactly its own bin and the one on each side. Each harmonic must lie clear
+    of the tone's bins.
     """
     samples = np.asarray(bits, dtype=float)
     length = len(samples)

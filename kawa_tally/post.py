@@ -80,7 +80,7 @@ def modulator(folder, vdd, cycles=CYCLES):
 
 SINE_FIRST = 68
 SINE_CYCLES = 4096
-SINE_BIN = 5
+SINE_BIN = 3
 BAND = 80e3
 
 
@@ -93,7 +93,7 @@ def sine(folder, vdd):
     bits = measure.decided_bits(time, traces["v(bit)"], edges, SINE_FIRST, SINE_CYCLES, vdd / 2)
     rate = 1 / np.median(np.diff(edges))
     tone = SINE_BIN * rate / SINE_CYCLES
-    raw.figure("sndr_db", measure.sndr_db(bits, rate, tone, BAND, signal_bins=2))
+    raw.figure("sndr_db", measure.sndr_db(bits, rate, tone, BAND, signal_bins=1, dc_bins=2))
     second, third = measure.harmonics_dbc(bits, rate, tone)
     raw.figure("h2_dbc", second)
     raw.figure("h3_dbc", third)
