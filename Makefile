@@ -5,7 +5,7 @@ DRAWN := signoff/integrator1.toml
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: sim model sine layout logic decimator flow test pytest signoff results
+.PHONY: sim model sweep sine layout logic decimator flow test pytest signoff results
 
 # Whole modulator at half of full scale, one corner
 sim: layout
@@ -15,6 +15,11 @@ sim: layout
 model: layout
 	signoff sim $(CONFIG) model --corner typical
 	signoff sim $(CONFIG) model --corner slow
+
+# Model SNDR against input level at typical and slow, and the model on the transistor sine's record
+sweep: layout
+	signoff sim $(CONFIG) model --corner typical,slow -j 2 --out build/model
+	$(PYTHON) scripts/model_sweep.py build/model
 
 # Transistor sine at -6 dBFS over 4096 cycles, about an hour a corner
 sine: layout
