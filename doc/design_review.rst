@@ -251,3 +251,21 @@ that part.
        run; this stands in ``signoff/pending`` as run_cost.
      - the CPU-time table of the design notes, from one run of each bench
        before and after on one host; the clean-clone run recorded there
+   * - 25
+     - A held-out sine on the landed extracted design read 65.5 dB at slow,
+       set by a second harmonic at -67.2 dBc, against 84.3 dB for the ideal
+       loop. bit and bit_b came from different paths of a single-ended slave,
+       so the DAC pairs switched at different moments for rising and falling
+       bits, and each transition left charge of the same sign (740 ppm of a
+       full-scale cycle at typical, 1229 ppm at slow), which the transition
+       density turns into a second harmonic.
+     - serious, the SNDR of the transistor loop
+     - The slave is two mirrored halves with a weak cross-coupled keeper and
+       equal buffers, so that every transition is the mirror of the one
+       before. The error is 66 ppm at typical and 155 ppm at slow with the
+       extracted first integrator, -13 ppm at slow on its schematic. The
+       decision check centres its 5 mV band on each mismatch sample's fitted
+       trip point.
+     - ``transitions`` at every corner, rows transition_error and
+       transition_skew; ``sine`` (make sine) before and after, in the design
+       notes; tests of the fit and of the centred band

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """integrator1 layout"""
+import math
 import os
 import subprocess
 import sys
@@ -190,8 +191,14 @@ def nfet_groups():
     ], far=["fbn", "fbp"]))
 
     # DAC1 sink switches
-    groups.append(Group("switchn", "n", True, 0.15, [
-        (2, ["vgp", "dn", "vgn"], ["bit", "bit_b"]),
+    # Each switch is a group of its own, so that bit and bit_b both have their gate bar on the
+    # channel side and couple alike to dn. With one bar on each side, bit_b's bar ran beside dn's,
+    # and the difference left charge of one sign at every transition (150 ppm of full scale at slow).
+    groups.append(Group("switchnp", "n", True, 0.15, [
+        (2, ["vgp", "dn"], ["bit"]),
+    ], far=["dn"]))
+    groups.append(Group("switchnn", "n", True, 0.15, [
+        (2, ["dn", "vgn"], ["bit_b"]),
     ], far=["dn"]))
 
     # inverters and the trim hold
@@ -257,9 +264,12 @@ def pfet_groups():
         (8, ["fbp", "vgn"], ["reset_b"]),
     ], far=["fbn", "fbp"]))
 
-    # DAC1 source switches
-    groups.append(Group("switchp", "p", True, 0.35, [
-        (4, ["vgp", "dp", "vgn"], ["bit", "bit_b"]),
+    # DAC1 source switches, one group each as the sink switches
+    groups.append(Group("switchpp", "p", True, 0.35, [
+        (4, ["vgp", "dp"], ["bit"]),
+    ], far=["dp"]))
+    groups.append(Group("switchpn", "p", True, 0.35, [
+        (4, ["dp", "vgn"], ["bit_b"]),
     ], far=["dp"]))
 
     # inverters
@@ -410,6 +420,10 @@ def draw_group(cell, group, x0, ybase, up, parity, rail_y):
     # pins on the channel slots of this group
     slots = [k * SLOT for k in range(int(x0 / SLOT) - 1, int(x_end / SLOT) + 3) if k % 2 == parity]
     slots = [s for s in slots if x0 - 0.2 <= s <= x_end + 0.2]
+    if not slots:
+        # a group narrower than two slots starts at the first slot of its parity
+        k = math.ceil((x0 - 0.2) / SLOT)
+        slots = [(k + (k % 2 != parity)) * SLOT]
     keys = list(bars) + [("rail", group.rail)]
     while len(slots) < len(keys):
         slots.append(slots[-1] + 2 * SLOT)

@@ -168,7 +168,7 @@ The crossover set by that margin puts a lag of roughly 4 to 6 ns on the proporti
 
 ## Quantizer and clocking
 
-The preamp is an lvt pair (W=4 L=0.25) with 20 kOhm loads and a 28.5 uA tail, with a gain of 4.7 at typical. The StrongARM evaluates on the rising edge and feeds a NAND SR latch through two inverters on each side. A static transmission-gate master-slave flip-flop retimes the decision on the falling edge, and the drivers give bit and bit_b with 8 to 21 ps of skew.
+The preamp is an lvt pair (W=4 L=0.25) with 20 kOhm loads and a 28.5 uA tail, with a gain of 4.7 at typical. The StrongARM evaluates on the rising edge and feeds a NAND SR latch through two inverters on each side. A static transmission-gate master retimes the decision, and a slave of two mirrored halves passes it on the falling edge. Each half is driven by its own inverter from one of the master's nodes, is held by a weak cross-coupled pair, and drives its output through two inverters, so that every transition of bit and bit_b is the mirror image of the one before (see Harmonics of the transistor loop).
 
 | Figure (`quantizer`) | typical | slow | slow_hot | fast |
 |---|---|---|---|---|
@@ -179,7 +179,7 @@ The preamp is an lvt pair (W=4 L=0.25) with 20 kOhm loads and a 28.5 uA tail, wi
 
 The figures come from `quantizer` at each corner with the 0.5 ns step limit of the benches with the quantizer, before the clocking cell forced its clock low in sleep. The AND that does that adds 0.12 ns to delay_ns at slow (0.951 ns).
 
-The hysteresis is an upper bound set by the ramp's step of 50 uV a cycle. The flips occurred at +26 and -26 uV. Falling clock edge to bit takes 0.85 to 0.90 ns at slow, within the 1 ns of the excess-delay budget.
+The hysteresis is an upper bound set by the ramp's step of 50 uV a cycle. The flips occurred at +26 and -26 uV. With the mirrored slave the falling clock edge reaches the crossing of bit and bit_b in 0.27 ns at fast, 0.34 ns at typical and 0.48 ns at slow and slow_hot (`transitions`), within the 1 ns of the excess-delay budget. The quantizer bench at slow reads delay_ns 0.957 with it, since the decision at srq is unchanged.
 
 ### Clock gate and reset sequencing
 
@@ -426,6 +426,44 @@ The `powerup` bench ramps the supply from 0 V in 0.5 us with enable rising along
 The `wake` bench can hold its clock low from a quarter period after the third sleeping edge until clock_delay periods after enable (parameter clock_delay). The reset count then starts at the first edge after the restart, not at bias-good. With clock_delay = 20, which puts the first edge 1.0 us after enable, wake_us is 1.367 us at typical, slow and fast and 1.416 us at slow_hot (the whole `signoff run` of 2026-12-21 07:17 UTC, and the same in the clean-clone CI run of 09:36 UTC), held by the project row `wake_late_clock`. The README therefore states that the clock must run within 1 us of enable.
 
 The `wake` bench raises enable after four sleeping cycles (enable_time of four periods) with input_fraction 0.1 and runs until 60.5 periods after enable. A clock period counts as valid when its mean supply current lies within 2% of the mean of the last ten periods, the mean common modes of both integrators lie within 10 mV of 0.9 V, and the integrators' reset is low for the whole period. The bit decided at the edge that opens the first period of the lasting valid run is delivered half a period later, and that time from enable is wake_us. Without the reset condition the bench read 0.68 to 0.88 us, before the integrators even start, because the supply current and the common modes settle during reset. With it, the bench reads 0.928 us at typical, 1.025 us at slow, 1.074 us at slow_hot and 0.830 us at fast, and 0.928 to 0.977 us over the six mismatch samples at typical (the same run). The sleep current before enable, with the clock running, is 0.18 uA at typical, 0.11 uA at slow, 0.14 uA at slow_hot and 1.23 uA at fast.
+
+## Harmonics of the transistor loop
+
+The `sine` bench runs the whole modulator, with the extracted first integrator, on a -6 dBFS sine for 4096 cycles after cycle 68, under the project's own solver settings (Gear, 0.5 ns step limit, KLU, no bypass). Its post script reads the bitstream through a Hann window and prints the SNDR over the 80 kHz band, the second and third harmonics and the decisions against v2. A coherent tone through a Hann window fills exactly three bins, so the signal and each harmonic are the power of their bin and its two neighbours. No row uses the bench, since a run takes 70 to 80 minutes of CPU time; `make sine` runs it at typical and slow.
+
+### The second harmonic
+
+A differential NRZ DAC makes even harmonics only from an asymmetry. If each transition leaves a charge error of the same sign whatever its direction, the error follows the transition density of the bitstream, which falls with the square of the input, and that is a second harmonic. The former quantizer drove bit from its single-ended slave through two inverters and bit_b through a transmission gate and one inverter. Its rising and falling bits therefore reached the DAC pairs as different waveforms, and the crossing of bit and bit_b, where each switch pair steers its current, came 13 to 32 ps earlier for rising bits than for falling ones.
+
+The `transitions` bench measures that error directly. It drives the quantizer input from a source that makes the bits alternate for 40 cycles and then change every second cycle, so that both segments hold as many ones as zeros, with both integrators, the bias and the clocking cells as in the modulator and the first integrator's input held at the common mode. The first integrator's output, sampled in the middle of each bit, is fitted cycle by cycle with its offset, the leak of its finite gain, one cycle of full-scale charge, a delay common to every transition, and the error that each transition leaves whatever its direction. The bench prints that error against one cycle of full-scale charge (transition_error_ppm), and the delay from the falling clock edge to the crossing of bit and bit_b for rising less falling bits (crossing_difference_ps). The fit recovers planted errors exactly in `tests/test_measure.py`.
+
+A private copy of the bench at typical with the schematic first integrator, with a zero-volt source in series with each side of the DAC1 switches, read 0.75 fC of differential charge per transition from the DAC itself, 740 ppm of the 1008 fC of a full-scale cycle, against 633 ppm from the integrator's output in the same run. The error comes from the DAC, not from the OTA.
+
+The repair is at the cause. The slave is now two mirrored halves, each driven by its own inverter from one of the master's two nodes (which settle while the clock is high), each passed by its own transmission gate on the falling edge, held by a weak cross-coupled pair and buffered by two inverters. bit_b carries a dummy gate equal to one standard-cell input, the load that bit may drive outside. The decision delay at srq is unchanged.
+
+`transitions` at every corner, before (the landed quantizer, in a second work tree) and after, 2026-12-22 03:58 to 04:18 UTC, extracted first integrator:
+
+| Corner | Error before (ppm) | Error after (ppm) | Crossing difference before (ps) | after (ps) |
+|---|---|---|---|---|
+| typical | 740 | 66 | -23.0 | 3.3 |
+| slow | 1229 | 155 | -32.0 | 3.8 |
+| slow_hot | 1300 | 139 | -29.3 | 4.8 |
+| fast | 405 | -21 | -13.4 | 2.7 |
+
+With the schematic first integrator the error after the repair is -13 ppm at slow and the crossing difference 0.24 ps (`--schematic`, 04:24 UTC), so the rest comes from the drawn cell. Its extracted netlist loads bit with 31.7 fF and bit_b with 37.7 fF, but a private copy at slow with 6 fF added to bit read a crossing difference of 0.13 ps and still 164 ppm, so the load difference is not the cause. The coupling of the bit lines to the virtual grounds differs between the sides (bit_b to vgp 2.45 fF, bit to vgn 0.35 fF) and is the candidate left; it was not traced further. The rows transition_error (within 200 ppm) and transition_skew (within 10 ps) hold both figures at every corner. The limit of 200 ppm comes from the slow corner, where the second harmonic before the repair scaled to that error gives -81.7 dBc.
+
+### Sine figures
+
+Harmonics are in dBc and SNDR in dB over the 80 kHz band, the devices silent. Attempt 1 ran with the tone on bin 5 (25 kHz), which puts the third harmonic at 75 kHz, beside the band edge, where the shaped quantization noise alone reads about -79 dBc in the loop model at typical. The bench was then moved to bin 3 (15 kHz, third harmonic at 45 kHz), and the landed and the repaired circuits were run again on it.
+
+| Run | Circuit | Corner | SNDR | Second | Third |
+|---|---|---|---|---|---|
+| bin 5, 2026-12-22 03:50 UTC | landed | slow | 65.5 | -66.0 | -81.9 |
+| bin 5, 03:50 UTC | landed | typical | 73.3 | -76.4 | -82.1 |
+| bin 5, 04:20 UTC | mirrored slave | slow | 75.7 | -80.6 | -80.9 |
+| bin 5, 04:20 UTC | mirrored slave | typical | 72.4 | -82.7 | -74.4 |
+SINE_BIN3_ROWS
+The loop model with the fitted slow blocks and a DAC skew of 60 ps, the skew that gives the landed error of 1229 ppm (one transition's error is the skew over the period), reads -71 dBc for the second harmonic on the same bin-5 record, against -66 dBc on the transistors. With the skew that the repaired crossing gives it reads -86 to -89 dBc.
 
 ## First integrator layout
 
