@@ -15,17 +15,22 @@
 .param enable_again=2
 .param sine_amplitude=0
 .param sine_frequency=10k
+.param overload_fraction=0
+.param overload_end=1
 
 * Supplies, constant unless a testbench ramps them from supply_start
 vsup vdd 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
 vload vddl 0 {vdd}
 
 * Reference and input through their source impedances
-* The input is input_fraction of full scale plus a sine of sine_amplitude of full scale.
+* The input is input_fraction of full scale plus a sine of sine_amplitude of full scale, and
+* overload_fraction more until overload_end.
 vref vref_src 0 0.5
 rref vref_src vref 1k
-vinp inp_src 0 sin({0.9 + 0.5*input_fraction} {0.5*sine_amplitude} {sine_frequency})
-vinn inn_src 0 sin({0.9 - 0.5*input_fraction} {-0.5*sine_amplitude} {sine_frequency})
+vinp inp_sine 0 sin({0.9 + 0.5*input_fraction} {0.5*sine_amplitude} {sine_frequency})
+vinn inn_sine 0 sin({0.9 - 0.5*input_fraction} {-0.5*sine_amplitude} {sine_frequency})
+vovp inp_src inp_sine pwl(0 {0.5*overload_fraction} {overload_end} {0.5*overload_fraction} {overload_end+1n} 0)
+vovn inn_src inn_sine pwl(0 {-0.5*overload_fraction} {overload_end} {-0.5*overload_fraction} {overload_end+1n} 0)
 rinp inp_src inp 100
 rinn inn_src inn 100
 cinp inp 0 1p

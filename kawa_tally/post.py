@@ -158,6 +158,40 @@ def transitions(folder, vdd):
     raw.figure("crossing_difference_ps", (np.mean(delays[True]) - np.mean(delays[False])) * 1e12)
 
 
+OVERLOAD_END = 96  # first rising edge after the overload ends
+SWING = 0.25
+
+
+def overload(folder, vdd):
+    """Swings and bits under 1.1 of full scale, and the cycles to recover at half of full scale."""
+    nodes = ["v(xmod.v1p)", "v(xmod.v1n)", "v(xmod.v2p)", "v(xmod.v2n)"]
+    time, traces = raw.read(folder / "overload.raw", ["v(clk)", "v(enable)", "v(bit)", *nodes])
+    enable = measure.rising_edges(time, traces["v(enable)"], vdd / 2)[0]
+    edges = measure.rising_edges(time, traces["v(clk)"], vdd / 2)
+    edges = edges[edges > enable]
+    cycles = len(edges) - 2
+    bits = measure.decided_bits(time, traces["v(bit)"], edges, 0, cycles, vdd / 2)
+    peaks = {}
+    for stage in ("v1", "v2"):
+        deviation = np.maximum(np.abs(traces[f"v(xmod.{stage}p)"] - COMMON_MODE), np.abs(traces[f"v(xmod.{stage}n)"] - COMMON_MODE))
+        peaks[stage] = measure.cycle_peaks(time, deviation, edges[:cycles + 1])
+    inside = slice(FIRST_CYCLE, OVERLOAD_END)
+    raw.figure("overload_ones", float(np.mean(bits[inside])))
+    raw.figure("v1_overload_peak_v", float(peaks["v1"][inside].max()))
+    raw.figure("v2_overload_peak_v", float(peaks["v2"][inside].max()))
+
+    # Recovery: every later swing within the limit, and the next 64 bits at half scale
+    within = (peaks["v1"] <= SWING) & (peaks["v2"] <= SWING)
+    for k in range(OVERLOAD_END, cycles - 64):
+        if within[k:].all() and abs(np.mean(bits[k:k + 64]) - 0.75) <= 0.02:
+            break
+    else:
+        raise measure.MeasureError("the modulator does not recover within the run")
+    raw.figure("recovery_cycles", k - OVERLOAD_END)
+    raw.figure("recovery_us", (edges[k] - edges[OVERLOAD_END]) * 1e6)
+    raw.figure("ones_after", float(np.mean(bits[k:cycles])))
+
+
 def powerup(folder, vdd):
     """The modulator's figures over cycles 32 to 159 after a supply ramp."""
     modulator(folder, vdd, POWERUP_CYCLES)
@@ -235,6 +269,7 @@ BENCHES = {
     "sleep": sleep,
     "sine": sine,
     "transitions": transitions,
+    "overload": overload,
     "integrator1_loops": integrator_loops("integrator1_loops"),
     "integrator2_loops": integrator_loops("integrator2_loops"),
     "bias_loop": bias_loop,

@@ -730,3 +730,36 @@ def test_transition_fit_rejects_bits_that_never_change_their_rate():
     broken[10] = np.nan
     with pytest.raises(measure.MeasureError):
         post.transition_fit(broken, transition_pattern())
+
+
+# Recovery from overload
+
+def overload_run(recover_at, cycles=300):
+    """Bits all ones and swings of 0.3 V until the overload ends at edge 96, then three ones in four."""
+    time, clock, _ = clock_and_bits([1], cycles)
+    decided = np.floor(time / PERIOD - 1).astype(int)
+    bits = np.array([1 if k < 96 else [1, 1, 1, 0][k % 4] for k in decided]) * 1.8
+    index = np.floor(time / PERIOD).astype(int)
+    swing = np.where(index < recover_at, 0.3, 0.1)
+    enable = np.where(time > 0.2 * PERIOD, 1.8, 0.0)
+    traces = {"v(clk)": clock, "v(enable)": enable, "v(bit)": bits}
+    for stage in ("v1", "v2"):
+        traces[f"v(xmod.{stage}p)"] = 0.9 + swing
+        traces[f"v(xmod.{stage}n)"] = 0.9 - swing
+    return time, traces
+
+
+def test_overload_recovery_counts_cycles_after_the_overload(monkeypatch, capsys):
+    for recover_at, expected in ((101, 5), (121, 25)):
+        status, printed = post_figures(monkeypatch, capsys, "overload", overload_run(recover_at))
+        assert status == 0
+        assert int(printed["recovery_cycles"]) == expected
+        assert float(printed["overload_ones"]) == pytest.approx(1.0)
+        assert float(printed["v1_overload_peak_v"]) == pytest.approx(0.3)
+        assert float(printed["ones_after"]) == pytest.approx(0.75, abs=0.01)
+
+
+def test_overload_without_recovery_fails(monkeypatch, capsys):
+    status, printed = post_figures(monkeypatch, capsys, "overload", overload_run(400))
+    assert status == 1
+    assert "recovery_cycles" not in printed

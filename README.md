@@ -86,7 +86,7 @@ Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` o
 | vref | input | 0.5 V, no DC load beyond gate leakage |
 | clk | input | 20.48 MHz, 0 to vdd, 50% duty, running within 1 us after enable rises; it may stop at either level while enable is low |
 | enable | input | high converts, low sleeps with every bias current off, and may already be high while the supply ramps |
-| bit | output | NRZ bitstream, 1 means the input is positive, updated on the falling clock edge |
+| bit | output | NRZ bitstream, 1 means the input is positive, updated on the falling clock edge; load it with one standard-cell input (sky130_fd_sc_hd inv_1 or a flip-flop D pin), which the quantizer matches on bit_b |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Set-up
@@ -109,7 +109,7 @@ Run the measurement tests, the layout, and the whole sign-off: first `signoff/in
 
 ## Layout
 
-The first integrator is drawn by `layout/integrator1.py`, which places every device from its own tables and writes one Magic script. Its area is 605 um by 140 um (84,833 um2, the figure integrator1.area_um2 of `signoff run signoff/integrator1.toml` of 2026-12-22 01:29 UTC, which ended in SIGNOFF PASS). The plot below is drawn by the same script from the shapes it hands to Magic.
+The first integrator is drawn by `layout/integrator1.py`, which places every device from its own tables and writes one Magic script. Its area is 609 um by 140 um (85,422 um2, the figure integrator1.area_um2 of `signoff run signoff/integrator1.toml` of 2026-12-22 05:52 UTC, which ended in SIGNOFF PASS). The plot below is drawn by the same script from the shapes it hands to Magic.
 
 ![integrator1 layout](doc/integrator1_layout.png)
 

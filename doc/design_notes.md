@@ -450,7 +450,28 @@ The repair is at the cause. The slave is now two mirrored halves, each driven by
 | slow_hot | 1300 | 139 | -29.3 | 4.8 |
 | fast | 405 | -21 | -13.4 | 2.7 |
 
-With the schematic first integrator the error after the repair is -13 ppm at slow and the crossing difference 0.24 ps (`--schematic`, 04:24 UTC), so the rest comes from the drawn cell. Its extracted netlist loads bit with 31.7 fF and bit_b with 37.7 fF, but a private copy at slow with 6 fF added to bit read a crossing difference of 0.13 ps and still 164 ppm, so the load difference is not the cause. The coupling of the bit lines to the virtual grounds differs between the sides (bit_b to vgp 2.45 fF, bit to vgn 0.35 fF) and is the candidate left; it was not traced further. The rows transition_error (within 200 ppm) and transition_skew (within 10 ps) hold both figures at every corner. The limit of 200 ppm comes from the slow corner, where the second harmonic before the repair scaled to that error gives -81.7 dBc.
+With the schematic first integrator the error after the repair is -13 ppm at slow and the crossing difference 0.24 ps (`--schematic`, 04:24 UTC), so the rest came from the drawn cell. Private copies of the slow run with the extracted netlist edited one way at a time traced it (2026-12-22 05:00 to 05:48 UTC):
+
+| Change to the extracted first integrator | Error at slow (ppm) |
+|---|---|
+| none | 155 |
+| 6 fF added to bit, so that bit and bit_b carry equal loads (crossing difference 0.13 ps) | 164 |
+| bit_b to vgp made equal to bit to vgn, and bit to vgp to bit_b to vgn | 167 |
+| couplings of bit and bit_b to reset and reset_b moved to ground | 154 |
+| couplings to vcpx and vcnx moved to ground | 197 |
+| couplings to dn and dp moved to ground | -87 |
+| every coupling of bit and bit_b to another net moved to ground | -36 |
+
+The DAC's own shared nodes carry the error. dn and dp switch from one side to the other at each transition, so the charge that bit and bit_b couple into them goes to whichever side is on afterwards, and with unequal couplings that charge has the same sign for rising and falling bits. The drawn switch pairs were each one group with two gate bars, bit's on the channel side and bit_b's on the far side beside the dn or dp bar, which gave bit_b 0.45 fF to dn against 0.14 fF for bit, and 0.49 fF to dp against 0.22 fF. Each switch is now a group of its own with its gate bar on the channel side, which leaves 0.37 against 0.26 fF to dn and 0.355 against 0.34 fF to dp. The cell grew to 85,422 um2 and still passes DRC, LVS and its margin rows (`signoff run signoff/integrator1.toml` of 05:52 UTC, SIGNOFF PASS).
+
+| Corner | After both repairs (ppm) | Crossing difference (ps) |
+|---|---|---|
+| typical | 26 | 1.2 |
+| slow | 88 | 1.5 |
+| slow_hot | 57 | 1.9 |
+| fast | -19 | 1.0 |
+
+These are `transitions` at each corner of 2026-12-22 05:50 UTC. The rows transition_error (within 200 ppm) and transition_skew (within 10 ps) hold both figures at every corner. The limit of 200 ppm comes from the slow corner, where the second harmonic before the repairs, scaled to that error, gives -81.7 dBc.
 
 ### Sine figures
 
@@ -467,7 +488,7 @@ The loop model with the fitted slow blocks and a DAC skew of 60 ps, the skew tha
 
 ## First integrator layout
 
-The first integrator is drawn by `layout/integrator1.py` (make layout), which places every device from its own tables and hands one script to Magic. The cell measures 605 um by 140 um (84,833 um2, `signoff run signoff/integrator1.toml` of 2026-12-22 01:29 UTC). A metal2 channel with one track per net runs the length of the cell. The NMOS groups and the eight C1 units sit below it, and the PMOS groups, the resistors and the compensation, sense and trim capacitors above it. Each terminal of a group is collected on a metal2 bar beside the diffusion and reaches its track through one metal3 drop, on even slots of 0.7 um below the channel and odd slots above it, so that no two drops meet. Every port, the break ports (fbp, fbn, cmo, cmg) and the probe ports (vgp, vgn) included, is a labelled track that reaches the right edge, and every inner net on the channel carries a label without a port at its left end, so that the extracted netlist keeps the schematic's names for them (pbias and vcn among them).
+The first integrator is drawn by `layout/integrator1.py` (make layout), which places every device from its own tables and hands one script to Magic. The cell measures 609 um by 140 um (85,422 um2, `signoff run signoff/integrator1.toml` of 2026-12-22 05:52 UTC). A metal2 channel with one track per net runs the length of the cell. The NMOS groups and the eight C1 units sit below it, and the PMOS groups, the resistors and the compensation, sense and trim capacitors above it. Each terminal of a group is collected on a metal2 bar beside the diffusion and reaches its track through one metal3 drop, on even slots of 0.7 um below the channel and odd slots above it, so that no two drops meet. Every port, the break ports (fbp, fbn, cmo, cmg) and the probe ports (vgp, vgn) included, is a labelled track that reaches the right edge, and every inner net on the channel carries a label without a port at its left end, so that the extracted netlist keeps the schematic's names for them (pbias and vcn among them).
 
 Matching follows the plan. The input pair is one diffusion in the order ABBAABBA with a dummy island at each end, and the DAC1 sink, its reference and the copy that feeds the PMOS reference are 24 separate units in the order ABCCBA, four times, with dummies. The DAC1 source and its reference are an ABBA array with dummies, and the top sources and the CMFB sinks are interleaved the same way. The Rin units of the two sides alternate, with the links of one side on metal2 and of the other on metal3 so that they cross, and the C1 units stand in the order PNNPPNNP. Each group has a substrate or well tap on both sides of its diffusion, because the kit's latch-up rule allows no diffusion farther than 15 um from a tap.
 
@@ -568,6 +589,17 @@ Each bench's time-out is its own minutes, about 1.5 times its slowest run on the
 DRC, LVS and extraction of the first integrator take 18, 4 and 4 s here.
 
 `.ci/run` on a clean clone of commit 1206e84 with an empty HOME, on this session's 8-core host, started at 2026-12-22 02:01:44 UTC and exited 0 at 02:26:04, after 24 minutes: 60 tests passed, `signoff run signoff/integrator1.toml` ended in SIGNOFF PASS, the main configuration in SIGNOFF OPEN with 39 of 47 specification items met and the planted CMFB fault caught (1250 s in its spec check), and the crossed configuration in SIGNOFF PASS (148 s in its spec check). A second clean-clone run, of commit ca8310f, which changed only documentation and comments, ran from 02:29 to 02:55 UTC (26 minutes) with the same verdicts and counts (1388 s in the main spec check, 131 s in the crossed one). A third, of commit aeab0e0, ran from 02:57 to 03:20 UTC (23 minutes) with the same verdicts and counts (1220 s and 123 s). The spec check's wall time is well above its CPU time divided by 8 (about 960 s), because signoff runs the benches one after another and each bench's last wave leaves cores idle: the 18 modulator runs take three waves of about 280 s. The slowest host seen runs ngspice 4.1 to 4.7 times slower than this one (the landed design's spec check took 5225 s there against about 1280 s of CPU time per core here, and the quantizer bench at slow 171 s against 36.5 s), so this run would take about 85 to 98 minutes in the main spec check there with 8 cores, and 100 to 115 minutes in all. That is inside the 120 minutes of continuous integration, with little room for the model, the decimator bench and the routed flow. With 2 cores the main spec check needs about 3,850 s of wall time on this host, and no slow host of this kind could fit it in 120 minutes.
+
+### Benches added with the logic, the model and the transition check
+
+| Bench | Runs in the main configuration | CPU time of one run (s) | All runs (s) |
+|---|---|---|---|
+| transitions | 4, and none in faults | 115 (slow, `/usr/bin/time` around `signoff sim`, 2026-12-22 05:35 UTC, host shared with four sine runs) | 460 |
+| model | 2 (typical, slow), and 1 at slow for the planted DAC2 fault | 75 and 90 (design notes, Loop model) | 255 |
+| decimator | 1, and 1 for the planted logic fault | 1.5 | 3 |
+| decimator_flow | 1 | 263 (two threads) | 263 |
+
+They add about 980 s to the 7688 s of the table above, 13% more. The sine and overload benches are run by make targets only.
 
 ### Earlier runs
 
@@ -759,3 +791,4 @@ The CPU times come from `/usr/bin/time` around the runs above on the shared 8-co
 - The free fit put c_out1 at 1 fF, which made the slew limit of OTA1 a few nanoamperes. c_out1 is held at the drawn capacitors.
 - At slow the latch decides 0.455 ns after a rising and 0.512 ns after a falling edge, so one check of the spread over both directions failed. Each direction is checked on its own.
 - Ideal blocks with a transconductance of 10 S and 1 fF nodes were unstable with their second pole, and the run overflowed into NaN without an error. The model now rejects a state matrix that grows over a period and a state that is not finite, and the ideal blocks use 0.1 S and 10 fF.
+- With the mirrored quantizer slave the model read 67.4 dB at typical and 64.6 dB at slow (`signoff sim signoff/kawa_tally.toml model --corner typical,slow`, 2026-12-22 04:45 UTC), because it took dac_skew as 123 ps. The bench read each DAC edge where bit alone crossed vdd/2, timed from the sampling edge, while the DAC pairs switch where bit and bit_b cross, and the sampling edges of its clock alternate by tens of picoseconds in their interpolated times. It now reads the crossing of bit and bit_b and takes the skew from the retiming edge: -3.4 ps at typical and 0.3 ps at slow, a few picoseconds as in `transitions` (3.3 and 3.8 ps before the layout repair, with its own loads).
