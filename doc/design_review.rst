@@ -262,10 +262,11 @@ that part.
      - serious, the SNDR of the transistor loop
      - The slave is two mirrored halves with a weak cross-coupled keeper and
        equal buffers, so that every transition is the mirror of the one
-       before. The error is 66 ppm at typical and 155 ppm at slow with the
-       extracted first integrator, -13 ppm at slow on its schematic. The
-       decision check centres its 5 mV band on each mismatch sample's fitted
-       trip point.
+       before, and each drawn DAC1 switch is a group of its own, so that bit
+       and bit_b couple alike to the DAC's shared nodes. The error is 26 ppm
+       at typical and 88 ppm at slow with the extracted first integrator.
+       The decision check centres its 5 mV band on each mismatch sample's
+       fitted trip point.
      - ``transitions`` at every corner, rows transition_error and
        transition_skew; ``sine`` (make sine) before and after, in the design
        notes; tests of the fit and of the centred band

@@ -18,41 +18,41 @@ Both DACs steer current into the integrators' virtual grounds, so each DAC weigh
 ## Results
 
 <!-- results: written by scripts/results.py from the last signoff run; do not edit -->
-Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` of 2026-12-22 02:23 UTC, which ended in SIGNOFF OPEN. Rows marked extracted simulate the drawn first integrator as Magic extracted it (capacitance, no wire resistance), with the other blocks as schematics with junction areas. The status column says 'on the schematic' while any other block of a row's bench is a schematic. The noise figure is an estimate from .noise. Rows whose parts are not built yet stand in signoff/pending.
+Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` of 2026-12-22 06:54 UTC, which ended in SIGNOFF FAIL. Rows marked extracted simulate the drawn first integrator as Magic extracted it (capacitance, no wire resistance), with the other blocks as schematics with junction areas. The status column says 'on the schematic' while any other block of a row's bench is a schematic. The noise figure is an estimate from .noise. Rows whose parts are not built yet stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | First integrator |
 |---|---|---|---|---|---|---|---|---|
-| Model with slow-corner block parameters: SNDR of the bitstream, -6 dBFS 10 kHz sine, 80 kHz band | at least 70 |  | dB |  |  |  | not measured |  |
-| Model with slow-corner block parameters: SNDR, stretch | at least 76 |  | dB |  |  |  | not measured (stretch) |  |
+| Model with slow-corner block parameters: SNDR of the bitstream, -6 dBFS 10 kHz sine, 80 kHz band | at least 70 | 79.038 | dB | slow | 79.038 | 79.038 | met on the schematic |  |
+| Model with slow-corner block parameters: SNDR, stretch | at least 76 | 79.038 | dB | slow | 79.038 | 79.038 | met on the schematic (stretch) |  |
 | Transistors: fraction of ones at half of full scale, 256 cycles after 32 | at least 0.73, at most 0.77 | 0.75 |  | typical input_fraction=0.5 | 0.75 | 0.75 | met on the schematic | extracted |
 | Transistors: fraction of ones at half of full scale, 256 cycles after 32 | at least 0.73, at most 0.77 | 0.74609 |  | slow_hot input_fraction=0.5 | 0.74609 | 0.75 | met on the schematic | extracted |
-| Transistors with mismatch: fraction of ones at half of full scale, 256 cycles after 32 | at least 0.73, at most 0.77 | 0.74609 |  | typical input_fraction=0.5 sample 2 | 0.74609 | 0.75391 | met on the schematic | extracted |
+| Transistors with mismatch: fraction of ones at half of full scale, 256 cycles after 32 | at least 0.73, at most 0.77 | 0.75 |  | typical input_fraction=0.5 sample 1 | 0.75 | 0.75 | met on the schematic | extracted |
 | Transistors: enable to first valid bit (supply current within 2%, integrator common modes within 10 mV of 0.9 V) | at most 2 | 1.1719 | us | slow | 0.8789 | 1.1719 | met on the schematic | extracted |
-| Transistors with mismatch: enable to first valid bit, whose common-mode window depends on matching | at most 2 | 1.0742 | us | typical sample 3 | 0.97656 | 1.0742 | met on the schematic | extracted |
-| Transistors: first integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | at most 0.25 | 0.20093 | V | fast input_fraction=-0.5 | 0.059446 | 0.20093 | met on the schematic | extracted |
-| Transistors: second integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | at most 0.25 | 0.18709 | V | fast input_fraction=-0.5 | 0.043631 | 0.18709 | met on the schematic | extracted |
-| Transistors: active power | at most 2.2 | 1.1463 | mW | typical input_fraction=0.5 | 1.1463 | 1.1463 | met on the schematic | extracted |
-| First integrator, extracted once drawn: phase margin of the differential loop | at least 55 | 78.754 | deg | fast | 78.754 | 81.226 | met on the schematic | extracted |
-| First integrator, extracted once drawn: phase margin of the CMFB loop | at least 55 | 76.688 | deg | slow | 76.688 | 80.718 | met on the schematic | extracted |
+| Transistors with mismatch: enable to first valid bit, whose common-mode window depends on matching | at most 2 | 1.0742 | us | typical sample 1 | 1.0254 | 1.0742 | met on the schematic | extracted |
+| Transistors: first integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | at most 0.25 | 0.20427 | V | fast input_fraction=-0.5 | 0.058308 | 0.20427 | met on the schematic | extracted |
+| Transistors: second integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | at most 0.25 | 0.19812 | V | fast input_fraction=-0.5 | 0.043829 | 0.19812 | met on the schematic | extracted |
+| Transistors: active power | at most 2.2 | 1.1466 | mW | typical input_fraction=0.5 | 1.1466 | 1.1466 | met on the schematic | extracted |
+| First integrator, extracted once drawn: phase margin of the differential loop | at least 55 | 78.791 | deg | fast | 78.791 | 81.239 | met on the schematic | extracted |
+| First integrator, extracted once drawn: phase margin of the CMFB loop | at least 55 | 76.624 | deg | slow | 76.624 | 80.647 | met on the schematic | extracted |
 | Second integrator: phase margin of the differential loop | at least 55 | 62.165 | deg | slow | 62.165 | 68.443 | met on the schematic |  |
 | Second integrator: phase margin of the CMFB loop | at least 55 | 85.405 | deg | fast | 85.405 | 89.658 | met on the schematic |  |
 | Bias generator: phase margin of the V-to-I loop | at least 55 | 62.153 | deg | fast | 62.153 | 67.316 | met on the schematic | extracted |
 | Bias generator: start-up from a supply ramp, to reference current within 2% of final | at most 2 | 0.60216 | us | slow | 0.33981 | 0.60216 | met on the schematic |  |
-| Schematic quantizer with wire loads, 10 mV overdrive: rising clock edge to valid decision at the retiming latch | at most 5 | 0.95149 | ns | slow | 0.95149 | 0.95149 | met on the schematic |  |
-| Estimate from .noise: first integrator with DAC1, input-referred, 20 Hz to 80 kHz | at most 60 | 46.222 | uVrms | slow_hot | 37.025 | 46.222 | met on the schematic | extracted |
-| Transistors with mismatch: untrimmed input offset, sigma | at most 3 | 1.1238 | mV | typical, sigma of 12 samples | 1.1238 | 1.1238 | met on the schematic (stretch) | extracted |
+| Schematic quantizer with wire loads, 10 mV overdrive: rising clock edge to valid decision at the retiming latch | at most 5 | 0.95682 | ns | slow | 0.95682 | 0.95682 | met on the schematic |  |
+| Estimate from .noise: first integrator with DAC1, input-referred, 20 Hz to 80 kHz | at most 60 | 46.223 | uVrms | slow_hot | 37.026 | 46.223 | met on the schematic | extracted |
+| Transistors with mismatch: untrimmed input offset, sigma | at most 3 | 1.0233 | mV | typical, sigma of 12 samples | 1.0233 | 1.0233 | met on the schematic (stretch) | extracted |
 | Transistors: fraction of ones at -0.5 of full scale | no limit | 0.25 |  | typical input_fraction=-0.5 | 0.25 | 0.25 | measured on the schematic (stretch) | extracted |
-| Transistors: fraction of ones at zero input | no limit | 0.49609 |  | typical input_fraction=0 | 0.49609 | 0.49609 | measured on the schematic (stretch) | extracted |
-| Model with typical block parameters: fraction of ones at -0.5 of full scale | no limit |  |  |  |  |  | not measured (stretch) |  |
-| Model with typical block parameters: fraction of ones at zero input | no limit |  |  |  |  |  | not measured (stretch) |  |
-| Model with typical block parameters: fraction of ones at +0.5 of full scale | no limit |  |  |  |  |  | not measured (stretch) |  |
-| Decimator RTL: self-checking bench failures | at most 0 |  |  |  |  |  | not measured |  |
-| Decimator RTL: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |  |
-| Decimator routed: worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Decimator routed: worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Decimator routed: worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Decimator routed: worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Decimator routed: detailed-routing violations | at most 0 |  |  |  |  |  | not measured |  |
+| Transistors: fraction of ones at zero input | no limit | 0.5 |  | typical input_fraction=0 | 0.5 | 0.5 | measured on the schematic (stretch) | extracted |
+| Model with typical block parameters: fraction of ones at -0.5 of full scale | no limit | 0.25391 |  | typical | 0.25391 | 0.25391 | measured on the schematic (stretch) |  |
+| Model with typical block parameters: fraction of ones at zero input | no limit | 0.5 |  | typical | 0.5 | 0.5 | measured on the schematic (stretch) |  |
+| Model with typical block parameters: fraction of ones at +0.5 of full scale | no limit | 0.75 |  | typical | 0.75 | 0.75 | measured on the schematic (stretch) |  |
+| Decimator RTL: self-checking bench failures | at most 0 | 0 |  | typical | 0 | 0 | met |  |
+| Decimator RTL: outputs unknown after reset | at most 0 | 0 |  | typical | 0 | 0 | met |  |
+| Decimator routed: worst setup slack, slow corner, 5% derate | at least 0 | 29.381 | ns | typical | 29.381 | 29.381 | met |  |
+| Decimator routed: worst hold slack, slow corner, 5% derate | at least 0 | 0.5983 | ns | typical | 0.5983 | 0.5983 | met |  |
+| Decimator routed: worst setup slack, fast corner, 5% derate | at least 0 | 36.425 | ns | typical | 36.425 | 36.425 | met |  |
+| Decimator routed: worst hold slack, fast corner, 5% derate | at least 0 | 0.1097 | ns | typical | 0.1097 | 0.1097 | met |  |
+| Decimator routed: detailed-routing violations | at most 0 | 0 |  | typical | 0 | 0 | met |  |
 | Transistors: DAC1 full scale against vref/Rin, mean of sink and source | at least -0.5, at most 0.5 | 0.25655 | % | fast | -0.19365 | 0.25655 | met on the schematic | extracted |
 | Transistors: change of DAC1 full scale for a 10 K step during conversion | at least -0.2, at most 0.2 | 0.048795 | % | slow | 0.0172 | 0.048795 | met on the schematic | extracted |
 | Clocking cell: gated clock edges from bgood rising to reset falling, bgood in the high phase of the clock | at least 7, at most 8 | 7 |  | typical | 7 | 7 | met on the schematic |  |
@@ -69,13 +69,15 @@ Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` o
 | Clocking cell with mismatch: lowest reset level from 1.2 V of a supply ramp until bgood rises, fraction of the supply | at least 0.9 | 0.9983 |  | typical sample 5 | 0.9983 | 0.99837 | met on the schematic |  |
 | Transistors: decisions against the sign of v2 beyond the quantizer's offset, 256 cycles after 32 | at most 0 | 0 |  | typical input_fraction=-0.5 | 0 | 0 | met on the schematic | extracted |
 | Transistors with mismatch: decisions against the sign of v2 beyond the quantizer's offset, 256 cycles after 32 | at most 0 | 0 |  | typical input_fraction=0.5 sample 1 | 0 | 0 | met on the schematic | extracted |
+| Transistors: DAC1 charge left by each bit transition whatever its direction, against one cycle of full-scale charge | at least -200, at most 200 | 87.701 | ppm | slow | -18.959 | 87.701 | met on the schematic | extracted |
+| Transistors: falling clock edge to the crossing of bit and bit_b, rising bits less falling bits | at least -10, at most 10 | 1.8774 | ps | slow_hot | 1.0003 | 1.8774 | met on the schematic | extracted |
 | Transistors: fraction of ones at half of full scale after a supply ramp with enable high, sequencer powered up released, 128 cycles after 32 | at least 0.73, at most 0.77 | 0.75 |  | typical input_fraction=0.5 released=1 | 0.75 | 0.75 | met on the schematic | extracted |
 | Transistors: fraction of ones at half of full scale after a supply ramp with enable high, sequencer powered up cleared, 128 cycles after 32 | at least 0.73, at most 0.77 | 0.75 |  | typical input_fraction=0.5 released=0 | 0.75 | 0.75 | met on the schematic | extracted |
 | Transistors: decisions against the sign of v2 after a supply ramp, 128 cycles after 32 | at most 0 | 0 |  | typical input_fraction=0.5 released=0 | 0 | 0 | met on the schematic | extracted |
 | Transistors: enable to first valid bit, clock stopped before enable and running again from 1 us after it | at most 2 | 1.416 | us | slow clock_delay=20 | 1.3672 | 1.416 | met on the schematic | extracted |
-| Transistors: supply current in sleep, entered with the clock stopped low or high, from the intended start or with the bias loops latched on, or at power-up with the clock high and its gate open or closed | at least -0.1, at most 2 | -0.0027105 | uA | slow rewake=0 sequence=3 | -0.0027105 | 0.91628 | met on the schematic | extracted |
-| Transistors with mismatch: supply current in sleep, every way of entering it | at least -0.1, at most 2 | 0.0025468 | uA | typical rewake=0 sequence=3 sample 2 | 0.0025468 | 0.0057967 | met on the schematic | extracted |
-| Transistors: enable to first valid bit after a sleep entered with the clock stopped high, or started with the bias loops latched on | at most 2 | 1.2207 | us | slow rewake=1 sequence=3 | 1.1719 | 1.2207 | met on the schematic | extracted |
+| Transistors: supply current in sleep, entered with the clock stopped low or high, from the intended start or with the bias loops latched on, or at power-up with the clock high and its gate open or closed | at least -0.1, at most 2 | -0.002862 | uA | slow rewake=0 sequence=3 | -0.002862 | 0.99807 | met on the schematic | extracted |
+| Transistors with mismatch: supply current in sleep, every way of entering it | at least -0.1, at most 2 | 0.0027427 | uA | typical rewake=0 sequence=3 sample 2 | 0.0027427 | 0.0065042 | met on the schematic | extracted |
+| Transistors: enable to first valid bit after a sleep entered with the clock stopped high, or started with the bias loops latched on | at most 2 | 1.2695 | us | slow rewake=1 sequence=3 | 1.1719 | 1.2695 | met on the schematic | extracted |
 <!-- end of results -->
 
 ## Ports
@@ -101,11 +103,27 @@ Run the whole modulator at the typical corner (add `CORNER=slow` for another cor
 
     make sim
 
+Fit the loop model to block runs of the circuits at typical and slow and run it (SNDR of a -6 dBFS 10 kHz sine over 65,536 cycles, and the fractions of ones that are compared with the transistors):
+
+    make model
+
+Sweep the model's SNDR against input level from -80 to 0 dBFS at typical and slow, and write `doc/sweep.md` and `doc/sndr_sweep.png`:
+
+    make sweep
+
+Run the transistor loop on a -6 dBFS sine over 4096 cycles at typical and slow, for its harmonics (about 80 minutes of CPU time per corner):
+
+    make sine
+
+Run the decimator's testbench and its routed flow (see Decimator below):
+
+    make logic
+
 Run the measurement tests, the layout, and the whole sign-off: first `signoff/integrator1.toml` (the drawn first integrator alone: DRC, LVS and its phase margin on the extracted netlist at every corner), then `signoff/kawa_tally.toml` (the specification's rows at the locked corners) and `signoff/crossed.toml` (each block's shortest benches at corners where process, supply, temperature and passives pull against each other):
 
     make test
 
-`signoff/pending` lists every row of the specification that is not met yet and every part that is not built yet, each with its reason.
+`signoff/pending` lists every row of the specification that is not met yet and every part that is not built yet, each with its reason. The datasheet, `doc/datasheet.md`, gives every figure per corner with its source and run.
 
 ## Layout
 
@@ -144,9 +162,9 @@ Run the decimator's self-checking testbench (Icarus Verilog, compared word by wo
 | rtl/ | the decimator in SystemVerilog |
 | flow/ | the decimator's OpenROAD flow settings, constraints and corner timing script |
 | benches/ | plain ngspice testbenches, one per figure group, and the decimator's testbench with its script |
-| scripts/ | the README results table, the decimator's flow script and layout plot, and the writer of the decimator's modulator bitstream case |
-| kawa_tally/ | the measurements that the benches' post scripts call (fraction of ones, decisions against the quantizer input, SNDR, wake time, loop margins) |
+| scripts/ | the README results table, the datasheet figures, the model sweep, the decimator's flow script and layout plot, and the writer of the decimator's modulator bitstream case |
+| kawa_tally/ | the measurements that the benches' post scripts call (fraction of ones, decisions against the quantizer input, SNDR and harmonics, wake time, loop margins, charge per transition), the loop model and its command bench |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | layout/ | the script that draws the first integrator, and the step that prepares its extracted netlist for simulation |
 | tests/ | pytest cases of the measurements, their input cases, and the planted faults |
-| doc/ | design notes and the design review |
+| doc/ | the datasheet, design notes, the design review, the model sweep and plots |
