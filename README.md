@@ -18,7 +18,7 @@ Both DACs steer current into the integrators' virtual grounds, so each DAC weigh
 ## Results
 
 <!-- results: written by scripts/results.py from the last signoff run; do not edit -->
-Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` of 2026-12-22 06:54 UTC, which ended in SIGNOFF FAIL. Rows marked extracted simulate the drawn first integrator as Magic extracted it (capacitance, no wire resistance), with the other blocks as schematics with junction areas. The status column says 'on the schematic' while any other block of a row's bench is a schematic. The noise figure is an estimate from .noise. Rows whose parts are not built yet stand in signoff/pending.
+Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` of 2026-12-22 07:45 UTC, which ended in SIGNOFF OPEN. Rows marked extracted simulate the drawn first integrator as Magic extracted it (capacitance, no wire resistance), with the other blocks as schematics with junction areas. The status column says 'on the schematic' while any other block of a row's bench is a schematic. The noise figure is an estimate from .noise. Rows whose parts are not built yet stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | First integrator |
 |---|---|---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` o
 | Transistors: enable to first valid bit (supply current within 2%, integrator common modes within 10 mV of 0.9 V) | at most 2 | 1.1719 | us | slow | 0.8789 | 1.1719 | met on the schematic | extracted |
 | Transistors with mismatch: enable to first valid bit, whose common-mode window depends on matching | at most 2 | 1.0742 | us | typical sample 1 | 1.0254 | 1.0742 | met on the schematic | extracted |
 | Transistors: first integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | at most 0.25 | 0.20427 | V | fast input_fraction=-0.5 | 0.058308 | 0.20427 | met on the schematic | extracted |
-| Transistors: second integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | at most 0.25 | 0.19812 | V | fast input_fraction=-0.5 | 0.043829 | 0.19812 | met on the schematic | extracted |
+| Transistors: second integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | at most 0.25 | 0.19813 | V | fast input_fraction=-0.5 | 0.04383 | 0.19813 | met on the schematic | extracted |
 | Transistors: active power | at most 2.2 | 1.1466 | mW | typical input_fraction=0.5 | 1.1466 | 1.1466 | met on the schematic | extracted |
 | First integrator, extracted once drawn: phase margin of the differential loop | at least 55 | 78.791 | deg | fast | 78.791 | 81.239 | met on the schematic | extracted |
 | First integrator, extracted once drawn: phase margin of the CMFB loop | at least 55 | 76.624 | deg | slow | 76.624 | 80.647 | met on the schematic | extracted |
@@ -40,7 +40,7 @@ Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` o
 | Bias generator: start-up from a supply ramp, to reference current within 2% of final | at most 2 | 0.60216 | us | slow | 0.33981 | 0.60216 | met on the schematic |  |
 | Schematic quantizer with wire loads, 10 mV overdrive: rising clock edge to valid decision at the retiming latch | at most 5 | 0.95682 | ns | slow | 0.95682 | 0.95682 | met on the schematic |  |
 | Estimate from .noise: first integrator with DAC1, input-referred, 20 Hz to 80 kHz | at most 60 | 46.223 | uVrms | slow_hot | 37.026 | 46.223 | met on the schematic | extracted |
-| Transistors with mismatch: untrimmed input offset, sigma | at most 3 | 1.0233 | mV | typical, sigma of 12 samples | 1.0233 | 1.0233 | met on the schematic (stretch) | extracted |
+| Transistors with mismatch: untrimmed input offset, sigma | at most 3 | 1.0225 | mV | typical, sigma of 12 samples | 1.0225 | 1.0225 | met on the schematic (stretch) | extracted |
 | Transistors: fraction of ones at -0.5 of full scale | no limit | 0.25 |  | typical input_fraction=-0.5 | 0.25 | 0.25 | measured on the schematic (stretch) | extracted |
 | Transistors: fraction of ones at zero input | no limit | 0.5 |  | typical input_fraction=0 | 0.5 | 0.5 | measured on the schematic (stretch) | extracted |
 | Model with typical block parameters: fraction of ones at -0.5 of full scale | no limit | 0.25391 |  | typical | 0.25391 | 0.25391 | measured on the schematic (stretch) |  |
@@ -75,8 +75,8 @@ Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` o
 | Transistors: fraction of ones at half of full scale after a supply ramp with enable high, sequencer powered up cleared, 128 cycles after 32 | at least 0.73, at most 0.77 | 0.75 |  | typical input_fraction=0.5 released=0 | 0.75 | 0.75 | met on the schematic | extracted |
 | Transistors: decisions against the sign of v2 after a supply ramp, 128 cycles after 32 | at most 0 | 0 |  | typical input_fraction=0.5 released=0 | 0 | 0 | met on the schematic | extracted |
 | Transistors: enable to first valid bit, clock stopped before enable and running again from 1 us after it | at most 2 | 1.416 | us | slow clock_delay=20 | 1.3672 | 1.416 | met on the schematic | extracted |
-| Transistors: supply current in sleep, entered with the clock stopped low or high, from the intended start or with the bias loops latched on, or at power-up with the clock high and its gate open or closed | at least -0.1, at most 2 | -0.002862 | uA | slow rewake=0 sequence=3 | -0.002862 | 0.99807 | met on the schematic | extracted |
-| Transistors with mismatch: supply current in sleep, every way of entering it | at least -0.1, at most 2 | 0.0027427 | uA | typical rewake=0 sequence=3 sample 2 | 0.0027427 | 0.0065042 | met on the schematic | extracted |
+| Transistors: supply current in sleep, entered with the clock stopped low or high, from the intended start or with the bias loops latched on, or at power-up with the clock high and its gate open or closed | at least -0.1, at most 2 | -0.0028621 | uA | slow rewake=0 sequence=3 | -0.0028621 | 0.99807 | met on the schematic | extracted |
+| Transistors with mismatch: supply current in sleep, every way of entering it | at least -0.1, at most 2 | 0.0027428 | uA | typical rewake=0 sequence=3 sample 2 | 0.0027428 | 0.0065042 | met on the schematic | extracted |
 | Transistors: enable to first valid bit after a sleep entered with the clock stopped high, or started with the bias loops latched on | at most 2 | 1.2695 | us | slow rewake=1 sequence=3 | 1.1719 | 1.2695 | met on the schematic | extracted |
 <!-- end of results -->
 

@@ -44,7 +44,7 @@ The corners of every figure below are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 
 Each figure names its source. Extracted means that the drawn first integrator is simulated as Magic extracted it (capacitance, no wire resistance) with the other blocks as schematics with junction areas and estimated wire loads. Model means the loop model, whose parameters come from block runs at the same corner. ngspice's devices are silent in a transient, so the noise figure is an estimate from .noise.
 
 <!-- figures: written by scripts/datasheet.py from a signoff run; do not edit -->
-Figures from `signoff run signoff/kawa_tally.toml` of 2026-12-22 06:54 UTC, which ended in SIGNOFF FAIL. Where a row runs several inputs or samples at a corner, the cell gives the least and the greatest. Mismatch rows run at typical.
+Figures from `signoff run signoff/kawa_tally.toml` of 2026-12-22 07:45 UTC, which ended in SIGNOFF OPEN. Where a row runs several inputs or samples at a corner, the cell gives the least and the greatest. Mismatch rows run at typical.
 
 | Figure | Unit | Limit | Source | typical | slow | slow_hot | fast |
 |---|---|---|---|---|---|---|---|
@@ -55,8 +55,8 @@ Figures from `signoff run signoff/kawa_tally.toml` of 2026-12-22 06:54 UTC, whic
 | Transistors with mismatch: fraction of ones at half of full scale, 256 cycles after 32 |  | at least 0.73, at most 0.77 | extracted | 0.75 |  |  |  |
 | Transistors: enable to first valid bit (supply current within 2%, integrator common modes within 10 mV of 0.9 V) | us | at most 2 | extracted | 1.025 | 1.172 | 1.123 | 0.8789 |
 | Transistors with mismatch: enable to first valid bit, whose common-mode window depends on matching | us | at most 2 | extracted | 1.025 to 1.074 |  |  |  |
-| Transistors: first integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | V | at most 0.25 | extracted | 0.09254 to 0.1291 | 0.06586 to 0.0993 | 0.05831 to 0.09698 | 0.1077 to 0.2043 |
-| Transistors: second integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | V | at most 0.25 | extracted | 0.07721 to 0.08943 | 0.05421 to 0.06713 | 0.04383 to 0.06061 | 0.1005 to 0.1981 |
+| Transistors: first integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | V | at most 0.25 | extracted | 0.09254 to 0.1291 | 0.06571 to 0.0993 | 0.05831 to 0.09698 | 0.1077 to 0.2043 |
+| Transistors: second integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | V | at most 0.25 | extracted | 0.07721 to 0.08943 | 0.05413 to 0.06713 | 0.04383 to 0.06092 | 0.1005 to 0.1981 |
 | Transistors: active power | mW | at most 2.2 | extracted | 1.147 |  |  |  |
 | First integrator, extracted once drawn: phase margin of the differential loop | deg | at least 55 | extracted | 79.92 | 81.24 | 80.92 | 78.79 |
 | First integrator, extracted once drawn: phase margin of the CMFB loop | deg | at least 55 | extracted | 76.79 | 76.62 | 80.65 | 77.5 |

@@ -483,7 +483,13 @@ Harmonics are in dBc and SNDR in dB over the 80 kHz band, the devices silent. At
 | bin 5, 03:50 UTC | landed | typical | 73.3 | -76.4 | -82.1 |
 | bin 5, 04:20 UTC | mirrored slave | slow | 75.7 | -80.6 | -80.9 |
 | bin 5, 04:20 UTC | mirrored slave | typical | 72.4 | -82.7 | -74.4 |
-SINE_BIN3_ROWS
+| bin 3, 05:23 UTC | landed | slow | 65.6 | -66.0 | -79.8 |
+| bin 3, 05:23 UTC | landed | typical | 70.6 | -72.6 | -76.4 |
+| bin 3, 05:23 UTC | mirrored slave | slow | 75.9 | -79.9 | -80.7 |
+| bin 3, 05:23 UTC | mirrored slave | typical | 76.1 | -82.1 | -80.1 |
+SINE_A2_ROWS
+| model, bin 3, `make sweep` of 07:03 UTC | both repairs | slow | 79.7 | -83.1 | -91.5 |
+| model, bin 3, `make sweep` of 07:03 UTC | both repairs | typical | 79.2 | -83.6 | -90.7 |
 The loop model with the fitted slow blocks and a DAC skew of 60 ps, the skew that gives the landed error of 1229 ppm (one transition's error is the skew over the period), reads -71 dBc for the second harmonic on the same bin-5 record, against -66 dBc on the transistors. With the skew that the repaired crossing gives it reads -86 to -89 dBc.
 
 ## First integrator layout
@@ -600,6 +606,10 @@ DRC, LVS and extraction of the first integrator take 18, 4 and 4 s here.
 | decimator_flow | 1 | 263 (two threads) | 263 |
 
 They add about 980 s to the 7688 s of the table above, 13% more. The sine and overload benches are run by make targets only.
+
+### Clean-clone runs with the model, the logic and the transition check
+
+`.ci/run` on a clean clone of commit e912c47 with an empty HOME started at 2026-12-22 05:59:52 UTC and ended at 06:54 after 3282 s, on this session's 8-core host while six 4096-cycle sine runs shared it. Every specification row passed (49 of 49, 3153 s in the main spec check), but the sign-off ended in SIGNOFF FAIL because the planted DAC2 fault was not caught as a failing row (see Loop model). A second clean-clone run, of commit 4d4fee1, started at 07:06:53 UTC and passed in 2475 s (41 minutes) with two sine runs sharing the host: 99 tests passed, `signoff/integrator1.toml` SIGNOFF PASS, `signoff/kawa_tally.toml` SIGNOFF OPEN with 49 of 49 specification rows and 3 of 4 planted faults caught, the fourth listed in `signoff/pending` (2060 s in its spec check, 182 s for the faults), and `signoff/crossed.toml` SIGNOFF PASS (165 s). The main configuration's CPU time is now about 8,700 s on this host (the tables above). On the slowest host seen, 4.1 to 4.7 times slower, that is 74 to 85 minutes of eight fully used cores, and with the last wave of each bench leaving cores idle, as in the run of 02:01 UTC, about 95 to 110 minutes for the main spec check alone. The whole `.ci/run` would then take about 105 to 120 minutes there with 8 cores, at the edge of the 120 minutes, and could not finish with 2.
 
 ### Earlier runs
 
@@ -760,18 +770,18 @@ With ideal OTAs, the fitted values give a loop filter of k2/(sT)^2 + k1/(sT) + k
 
 ### Results
 
-The runs were `signoff sim signoff/kawa_tally.toml model --corner typical`, started at 2026-12-22 04:25 UTC, and the same at slow, started at 04:26 UTC, on commit 99efc38 with the first integrator extracted.
+The runs were `signoff sim signoff/kawa_tally.toml model --corner typical,slow -j 2 --out build/model` of `make sweep`, which ended at 2026-12-22 07:03 UTC, on the circuits of commit e912c47 with the first integrator extracted. The clean-clone CI run of that commit read the same 79.04 dB for model_sndr at slow.
 
 | Figure | Typical | Slow | Transistors at typical (`modulator`) |
 |---|---|---|---|
-| sndr_db | 75.11 | 70.92 | |
+| sndr_db | 76.10 | 79.04 | |
 | ones_m05 | 0.25391 | 0.25000 | 0.25000 |
-| ones_0 | 0.50000 | 0.50000 | 0.49609 |
+| ones_0 | 0.50000 | 0.50000 | 0.50000 |
 | ones_p05 | 0.75000 | 0.75000 | 0.75000 |
-| v1_peak_v | 0.1389 | 0.1016 | 0.137 (slow 0.100) |
-| v2_peak_v | 0.0952 | 0.0638 | 0.093 (slow 0.069) |
+| v1_peak_v | 0.1382 | 0.0990 | |
+| v2_peak_v | 0.0916 | 0.0614 | |
 
-The model meets the 70 dB of model_sndr at slow and misses the 76 dB stretch. Every fraction of ones lies within 0.004 of the transistors, against the 0.015 of the agreement goals. Without the input noise the slow corner reads 71.5 dB. Without the noise and with ideal OTAs it reads 67.5 dB, and 81.2 dB once the quantizer's timing is ideal too, so at slow the excess delay and the coefficients set the SNDR more than the OTAs do. Runs of 16,384 cycles moved by up to 2 dB with small changes of the parameters, so read a difference of that size as noise.
+The model meets the 70 dB of model_sndr and the 76 dB stretch at slow. Every fraction of ones lies within 0.004 of the transistors, against the 0.015 of the agreement goals. The slow corner reads higher than typical. Its loop coefficients are k1 2.74 and k0 1.64 against 2.35 and 1.17 at typical, partly because its fitted DAC2 is 7.7% below a nineteenth of DAC1 (0.442 against 0.479 uA), a mirror error of the DAC2 reference at slow that was not traced. Why these coefficients give more SNDR with the fitted OTAs was not examined. A first cut of the model, before the quantizer's slave was mirrored, read 75.11 and 70.92 dB.
 
 | Corner | CPU time of `signoff sim` (s) | ngspice (s) | Python (s) |
 |---|---|---|---|
