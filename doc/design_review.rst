@@ -268,5 +268,7 @@ that part.
        The decision check centres its 5 mV band on each mismatch sample's
        fitted trip point.
      - ``transitions`` at every corner, rows transition_error and
-       transition_skew; ``sine`` (make sine) before and after, in the design
-       notes; tests of the fit and of the centred band
+       transition_skew; ``sine`` (make sine) before and after in the design
+       notes: second harmonic -66.0 to -83.3 dBc at slow and -72.6 to -82.1
+       dBc at typical, the third at -78.5 and -78.7 dBc, which stands in
+       ``signoff/pending``; tests of the fit and of the centred band

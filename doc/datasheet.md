@@ -125,7 +125,14 @@ DAC1's full scale is vref times the ratio of Rbias to Rin, and both DACs follow 
 
 The table gives the transistor loop on a -6 dBFS sine over 4096 cycles (`make sine`), read through a Hann window over the 80 kHz band, and the loop model on the same record with the same estimator. Both have their devices silent, so these are quantization noise and distortion only.
 
-<!-- linearity -->
+| Source | Corner | SNDR (dB) | Second harmonic (dBc) | Third harmonic (dBc) | Run |
+|---|---|---|---|---|---|
+| transistors, extracted first integrator | slow | 76.4 | -83.3 | -78.5 | `signoff sim signoff/kawa_tally.toml sine --corner slow`, 2026-12-22 05:57 UTC |
+| transistors, extracted first integrator | typical | 73.9 | -82.1 | -78.7 | the same at typical, 05:57 UTC |
+| model | slow | 79.7 | -83.1 | -91.5 | `make sweep`, 07:03 UTC |
+| model | typical | 79.2 | -83.6 | -90.7 | `make sweep`, 07:03 UTC |
+
+The transistors fall 3 to 5 dB short of the model on this record, and their third harmonic lies about 12 dB above the model's. Neither is explained yet, so the model's SNDR row is optimistic by about that much. Each harmonic is the power of its bin and its two neighbours on one record, which scatter by a few dB with the quantization noise. The design notes give the same record for the circuit before its DAC transitions were made symmetric (65.6 dB at slow, second harmonic -66.0 dBc).
 
 The loop model's SNDR against input level, with its noise, over 65,536 cycles (`make sweep`):
 
@@ -135,7 +142,7 @@ The values and their run are in `doc/sweep.md`.
 
 ## Power
 
-At typical the modulator draws 637 uA (the power figure above). It divides into the first integrator with DAC1 (316 uA), the bias generator (206 uA), the second integrator with DAC2 (80 uA), the quantizer (33 uA) and the clocking cell (3 uA), from the bench of each block at typical in the design notes.
+At typical the modulator draws 637 uA (the power figure above). It divides into the first integrator with DAC1 (316 uA), the bias generator (206 uA), the second integrator with DAC2 (80 uA), the quantizer (33 uA) and the clocking cell (3 uA). These come from each block's bench at typical in the design notes, the quantizer's and the clocking cell's from before the quantizer's slave was mirrored, and they add up to the total within 1 uA.
 
 ## Wake, sleep and the clock
 

@@ -487,9 +487,19 @@ Harmonics are in dBc and SNDR in dB over the 80 kHz band, the devices silent. At
 | bin 3, 05:23 UTC | landed | typical | 70.6 | -72.6 | -76.4 |
 | bin 3, 05:23 UTC | mirrored slave | slow | 75.9 | -79.9 | -80.7 |
 | bin 3, 05:23 UTC | mirrored slave | typical | 76.1 | -82.1 | -80.1 |
-SINE_A2_ROWS
+| bin 3, 05:57 UTC | both repairs | slow | 76.4 | -83.3 | -78.5 |
+| bin 3, 05:57 UTC | both repairs | typical | 73.9 | -82.1 | -78.7 |
 | model, bin 3, `make sweep` of 07:03 UTC | both repairs | slow | 79.7 | -83.1 | -91.5 |
 | model, bin 3, `make sweep` of 07:03 UTC | both repairs | typical | 79.2 | -83.6 | -90.7 |
+Runs are `signoff sim signoff/kawa_tally.toml sine --corner slow` and `--corner typical`, each started at the UTC time given, the landed circuit from a second work tree. The model rows run the same record through the loop model with the fitted blocks of that corner (`make sweep`).
+
+The attempts on the harmonics, each recorded above:
+
+1. The mirrored slave. The second harmonic fell by 13.9 dB at slow and 9.5 dB at typical, to -79.9 and -82.1 dBc, and the third reads -80.7 and -80.1 dBc.
+2. One group for each DAC1 switch in the layout. The transition error fell from 155 to 88 ppm at slow and the second harmonic to -83.3 dBc there, below -80 dBc at both corners. The third harmonic read -78.5 and -78.7 dBc, 1.4 to 2.2 dB above the first attempt's, and the SNDR at typical 2.2 dB below it. Three bins of one 4096-cycle record scatter by a few dB with the quantization noise, and whether the layout change moved the third harmonic was not separated from that scatter.
+
+The second harmonic now meets the -80 dBc aimed at. The third stays above it at -78.5 dBc at slow and -78.7 dBc at typical with the landed circuit, and its cause has not been sought by its own runs yet; the first integrator's gain and its input pair's range are the candidates named in the design review. The transistors fall 3.3 dB (slow) and 5.3 dB (typical) short of the loop model on the same record, so the model still misses part of the in-band error. Both stand in `signoff/pending`.
+
 The loop model with the fitted slow blocks and a DAC skew of 60 ps, the skew that gives the landed error of 1229 ppm (one transition's error is the skew over the period), reads -71 dBc for the second harmonic on the same bin-5 record, against -66 dBc on the transistors. With the skew that the repaired crossing gives it reads -86 to -89 dBc.
 
 ## First integrator layout
