@@ -510,6 +510,10 @@ Matching follows the plan. The input pair is one diffusion in the order ABBAABBA
 
 The sense resistors are drawn as 40 units of 50 um each and the DC sense resistors as 20 units. The schematic keeps one element of 2000 um and 1000 um, which LVS compares after merging the series units. The extracted netlist has 39 more head resistances in each sense resistor, about 1.5% of its value.
 
+### The third harmonic: cause found in the model, not yet repaired
+
+The loop model, fed the blocks that the model bench fitted in the clean-clone run of 4d4fee1 and run on the transistor sine's record (bin 3 of 4096 cycles after 68, -6 dBFS, devices silent), was changed in a private copy so that OTA1's output current follows slew1 * tanh(gm1 * x1 / slew1), a soft approach to its measured current limit, in place of the linear law that is clipped hard at slew1. With 64 steps a period the model then read 76.1 dB, second harmonic -83.6 dBc and third -78.7 dBc at slow, and 74.8 dB, -83.9 and -78.3 dBc at typical, against the transistors' 76.4 dB, -83.3 and -78.5 dBc at slow and 73.9 dB, -82.1 and -78.7 dBc at typical (sine runs of attempt 2 above). The linear model reads -91.5 and -90.7 dBc for the third harmonic. With a tanh scale of 60 uA the third harmonic fell to -89.9 dBc at slow, and compressing OTA2 as well changed the figures by less than 1.4 dB. So the third harmonic and the model gap both come from OTA1's input pair compressing as it delivers the DAC1 and input current into C1 (up to about half of its 28 uA limit at slow). The model as landed does not carry this compression, so model_sndr is optimistic by about 3 to 5 dB. These runs are private and are not a third attempt at the harmonic: the repair (a wider linear range or more current in OTA1's pair, and the compression in the model with its CPU time) is still to do, and both rows stay in signoff/pending.
+
 ### Extraction and the resistor model
 
 Magic names each res_high_po unit by its width, sky130_fd_pr__res_high_po_1p41 or _0p35. Those models of the kit are behavioural resistors that ngspice treats as noiseless. A .noise run of one Rin unit fed by a current source read 0 V/rtHz with the fixed-width model and 14.2 nV/rtHz with the generic one, against 14.4 nV/rtHz for the unit's thermal noise. Their resistance also differs from the generic model that every schematic of the IP uses, 12.47 kOhm against 12.21 kOhm for a Rin unit, which would shift DAC1 full scale by about 2% against the bias cell's Rbias. `layout/pex.py` therefore puts each unit back on the generic model at its drawn width and length. It also merges the fingers that Magic writes as separate instances into one device with nf and the summed width and junction areas (221 fingers into 96 devices), and puts the ports in the schematic's order. Nothing else of Magic's netlist is changed, and `signoff` checks that netlist against the schematic and against Magic's own capacitance (pex and lvs). Its tests are in tests/test_pex.py.
