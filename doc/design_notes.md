@@ -502,6 +502,10 @@ The second harmonic now meets the -80 dBc aimed at. The third stays above it at 
 
 The loop model with the fitted slow blocks and a DAC skew of 60 ps, the skew that gives the landed error of 1229 ppm (one transition's error is the skew over the period), reads -71 dBc for the second harmonic on the same bin-5 record, against -66 dBc on the transistors. With the skew that the repaired crossing gives it reads -86 to -89 dBc.
 
+### The third harmonic: cause found in the model, not yet repaired
+
+The loop model, fed the blocks that the model bench fitted in the clean-clone run of 4d4fee1 and run on the transistor sine's record (bin 3 of 4096 cycles after 68, -6 dBFS, devices silent), was changed in a private copy so that OTA1's output current follows slew1 * tanh(gm1 * x1 / slew1), a soft approach to its measured current limit, in place of the linear law that is clipped hard at slew1. With 64 steps a period the model then read 76.1 dB, second harmonic -83.6 dBc and third -78.7 dBc at slow, and 74.8 dB, -83.9 and -78.3 dBc at typical, against the transistors' 76.4 dB, -83.3 and -78.5 dBc at slow and 73.9 dB, -82.1 and -78.7 dBc at typical (sine runs of attempt 2 above). The linear model reads -91.5 and -90.7 dBc for the third harmonic. With a tanh scale of 60 uA the third harmonic fell to -89.9 dBc at slow, and compressing OTA2 as well toward its own limit, in runs of 32 steps a period, moved the SNDR by up to 1.4 dB and the third harmonic by up to 1.7 dB (typical). So the third harmonic and the model gap both come from OTA1's input pair compressing as it delivers the DAC1 and input current into C1 (by an estimate from the fitted blocks, not a run: DAC1's 9.1 uA and the input's 4.5 uA peak against its 28 uA limit at slow). The model as landed does not carry this compression, so model_sndr is optimistic by about 3 to 5 dB. These runs are private and are not a third attempt at the harmonic: the repair (a wider linear range or more current in OTA1's pair, and the compression in the model with its CPU time) is still to do, and both rows stay in signoff/pending.
+
 ## First integrator layout
 
 The first integrator is drawn by `layout/integrator1.py` (make layout), which places every device from its own tables and hands one script to Magic. The cell measures 609 um by 140 um (85,422 um2, `signoff run signoff/integrator1.toml` of 2026-12-22 05:52 UTC). A metal2 channel with one track per net runs the length of the cell. The NMOS groups and the eight C1 units sit below it, and the PMOS groups, the resistors and the compensation, sense and trim capacitors above it. Each terminal of a group is collected on a metal2 bar beside the diffusion and reaches its track through one metal3 drop, on even slots of 0.7 um below the channel and odd slots above it, so that no two drops meet. Every port, the break ports (fbp, fbn, cmo, cmg) and the probe ports (vgp, vgn) included, is a labelled track that reaches the right edge, and every inner net on the channel carries a label without a port at its left end, so that the extracted netlist keeps the schematic's names for them (pbias and vcn among them).
@@ -509,10 +513,6 @@ The first integrator is drawn by `layout/integrator1.py` (make layout), which pl
 Matching follows the plan. The input pair is one diffusion in the order ABBAABBA with a dummy island at each end, and the DAC1 sink, its reference and the copy that feeds the PMOS reference are 24 separate units in the order ABCCBA, four times, with dummies. The DAC1 source and its reference are an ABBA array with dummies, and the top sources and the CMFB sinks are interleaved the same way. The Rin units of the two sides alternate, with the links of one side on metal2 and of the other on metal3 so that they cross, and the C1 units stand in the order PNNPPNNP. Each group has a substrate or well tap on both sides of its diffusion, because the kit's latch-up rule allows no diffusion farther than 15 um from a tap.
 
 The sense resistors are drawn as 40 units of 50 um each and the DC sense resistors as 20 units. The schematic keeps one element of 2000 um and 1000 um, which LVS compares after merging the series units. The extracted netlist has 39 more head resistances in each sense resistor, about 1.5% of its value.
-
-### The third harmonic: cause found in the model, not yet repaired
-
-The loop model, fed the blocks that the model bench fitted in the clean-clone run of 4d4fee1 and run on the transistor sine's record (bin 3 of 4096 cycles after 68, -6 dBFS, devices silent), was changed in a private copy so that OTA1's output current follows slew1 * tanh(gm1 * x1 / slew1), a soft approach to its measured current limit, in place of the linear law that is clipped hard at slew1. With 64 steps a period the model then read 76.1 dB, second harmonic -83.6 dBc and third -78.7 dBc at slow, and 74.8 dB, -83.9 and -78.3 dBc at typical, against the transistors' 76.4 dB, -83.3 and -78.5 dBc at slow and 73.9 dB, -82.1 and -78.7 dBc at typical (sine runs of attempt 2 above). The linear model reads -91.5 and -90.7 dBc for the third harmonic. With a tanh scale of 60 uA the third harmonic fell to -89.9 dBc at slow, and compressing OTA2 as well changed the figures by less than 1.4 dB. So the third harmonic and the model gap both come from OTA1's input pair compressing as it delivers the DAC1 and input current into C1 (up to about half of its 28 uA limit at slow). The model as landed does not carry this compression, so model_sndr is optimistic by about 3 to 5 dB. These runs are private and are not a third attempt at the harmonic: the repair (a wider linear range or more current in OTA1's pair, and the compression in the model with its CPU time) is still to do, and both rows stay in signoff/pending.
 
 ### Extraction and the resistor model
 
