@@ -623,7 +623,7 @@ They add about 980 s to the 7688 s of the table above, 13% more. The sine and ov
 
 ### Clean-clone runs with the model, the logic and the transition check
 
-`.ci/run` on a clean clone of commit e912c47 with an empty HOME started at 2026-12-22 05:59:52 UTC and ended at 06:54 after 3282 s, on this session's 8-core host while six 4096-cycle sine runs shared it. Every specification row passed (49 of 49, 3153 s in the main spec check), but the sign-off ended in SIGNOFF FAIL because the planted DAC2 fault was not caught as a failing row (see Loop model). A second clean-clone run, of commit 4d4fee1, started at 07:06:53 UTC and passed in 2475 s (41 minutes) with two sine runs sharing the host: 99 tests passed, `signoff/integrator1.toml` SIGNOFF PASS, `signoff/kawa_tally.toml` SIGNOFF OPEN with 49 of 49 specification rows and 3 of 4 planted faults caught, the fourth listed in `signoff/pending` (2060 s in its spec check, 182 s for the faults), and `signoff/crossed.toml` SIGNOFF PASS (165 s). The main configuration's CPU time is now about 8,700 s on this host (the tables above). On the slowest host seen, 4.1 to 4.7 times slower, that is 74 to 85 minutes of eight fully used cores, and with the last wave of each bench leaving cores idle, as in the run of 02:01 UTC, about 95 to 110 minutes for the main spec check alone. The whole `.ci/run` would then take about 105 to 120 minutes there with 8 cores, at the edge of the 120 minutes, and could not finish with 2. A third clean-clone run, of commit b0eafc2, started at 07:57:09 UTC on the same host with no other work on it and passed in 1339 s (22 minutes).
+`.ci/run` on a clean clone of commit e912c47 with an empty HOME started at 2026-12-22 05:59:52 UTC and ended at 06:54 after 3282 s, on this session's 8-core host while six 4096-cycle sine runs shared it. Every specification row passed (49 of 49, 3153 s in the main spec check), but the sign-off ended in SIGNOFF FAIL because the planted DAC2 fault was not caught as a failing row (see Loop model). A second clean-clone run, of commit 4d4fee1, started at 07:06:53 UTC and passed in 2475 s (41 minutes) with two sine runs sharing the host: 99 tests passed, `signoff/integrator1.toml` SIGNOFF PASS, `signoff/kawa_tally.toml` SIGNOFF OPEN with 49 of 49 specification rows and 3 of 4 planted faults caught, the fourth listed in `signoff/pending` (2060 s in its spec check, 182 s for the faults), and `signoff/crossed.toml` SIGNOFF PASS (165 s). The main configuration's CPU time is now about 8,700 s on this host (the tables above). On the slowest host seen, 4.1 to 4.7 times slower, that is 74 to 85 minutes of eight fully used cores, and with the last wave of each bench leaving cores idle, as in the run of 02:01 UTC, about 95 to 110 minutes for the main spec check alone. The whole `.ci/run` would then take about 105 to 120 minutes there with 8 cores, at the edge of the 120 minutes, and could not finish with 2. A third clean-clone run, of commit b0eafc2, started at 07:57:09 UTC on the same host with no other work on it and passed in 1339 s (22 minutes). A fourth, of commit 6e353db (whose successors change only these notes), started at 16:50 UTC on the same quiet host and passed in 1719 s (29 minutes): 99 tests passed, `signoff/integrator1.toml` SIGNOFF PASS, `signoff/kawa_tally.toml` SIGNOFF OPEN with 49 of 49 specification rows (1331 s in its spec check) and 3 of 4 planted faults caught (199 s), the fourth listed in `signoff/pending`. It does not change the estimate above for the slowest host seen, where the CI would still take about 105 to 120 minutes with 8 cores and could not finish with 2.
 
 ### Earlier runs
 
