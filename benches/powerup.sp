@@ -8,17 +8,14 @@ powerup: conversion after a supply ramp with enable tied high
 .param enable_rise=0.5u
 
 * Force the sequencer's power-up state
-* Each dfrtp_1 keeps Q on a_1108_47# and D on a_761_289#, with a_1283_21# and a_543_47#
-* their complements. With released=1 every stage powers up set, so that reset would fall
-* at once unless bias-good clears the sequencer; with released=0 every stage powers up clear.
+* Each stage keeps its data on m and q, with mb and s their complements. With released=1 the
+* stages power up at 0001, so that reset would fall at once unless bias-good clears the
+* sequencer; with released=0 they power up at 0000.
 .param released=1
-.ic v(xmod.xclocking.xsync1.a_1108_47#)={0.3*released} v(xmod.xclocking.xsync1.a_1283_21#)={0.3*(1-released)} v(xmod.xclocking.xsync1.a_761_289#)={0.3*released} v(xmod.xclocking.xsync1.a_543_47#)={0.3*(1-released)}
-.ic v(xmod.xclocking.xsync2.a_1108_47#)={0.3*released} v(xmod.xclocking.xsync2.a_1283_21#)={0.3*(1-released)} v(xmod.xclocking.xsync2.a_761_289#)={0.3*released} v(xmod.xclocking.xsync2.a_543_47#)={0.3*(1-released)}
-.ic v(xmod.xclocking.xcount3.a_1108_47#)={0.3*released} v(xmod.xclocking.xcount3.a_1283_21#)={0.3*(1-released)} v(xmod.xclocking.xcount3.a_761_289#)={0.3*released} v(xmod.xclocking.xcount3.a_543_47#)={0.3*(1-released)}
-.ic v(xmod.xclocking.xcount4.a_1108_47#)={0.3*released} v(xmod.xclocking.xcount4.a_1283_21#)={0.3*(1-released)} v(xmod.xclocking.xcount4.a_761_289#)={0.3*released} v(xmod.xclocking.xcount4.a_543_47#)={0.3*(1-released)}
-.ic v(xmod.xclocking.xcount5.a_1108_47#)={0.3*released} v(xmod.xclocking.xcount5.a_1283_21#)={0.3*(1-released)} v(xmod.xclocking.xcount5.a_761_289#)={0.3*released} v(xmod.xclocking.xcount5.a_543_47#)={0.3*(1-released)}
-.ic v(xmod.xclocking.xcount6.a_1108_47#)={0.3*released} v(xmod.xclocking.xcount6.a_1283_21#)={0.3*(1-released)} v(xmod.xclocking.xcount6.a_761_289#)={0.3*released} v(xmod.xclocking.xcount6.a_543_47#)={0.3*(1-released)}
-.ic v(xmod.xclocking.xdone.a_1108_47#)={0.3*released} v(xmod.xclocking.xdone.a_1283_21#)={0.3*(1-released)} v(xmod.xclocking.xdone.a_761_289#)={0.3*released} v(xmod.xclocking.xdone.a_543_47#)={0.3*(1-released)}
+.ic v(xmod.xclocking.xstage1.m)=0 v(xmod.xclocking.q1)=0 v(xmod.xclocking.xstage1.mb)=0.3 v(xmod.xclocking.xstage1.s)=0.3
+.ic v(xmod.xclocking.xstage2.m)=0 v(xmod.xclocking.q2)=0 v(xmod.xclocking.xstage2.mb)=0.3 v(xmod.xclocking.xstage2.s)=0.3
+.ic v(xmod.xclocking.xstage3.m)=0 v(xmod.xclocking.q3)=0 v(xmod.xclocking.xstage3.mb)=0.3 v(xmod.xclocking.xstage3.s)=0.3
+.ic v(xmod.xclocking.xstage4.m)={0.3*released} v(xmod.xclocking.q4)={0.3*released} v(xmod.xclocking.xstage4.mb)={0.3*(1-released)} v(xmod.xclocking.xstage4.s)={0.3*(1-released)}
 
 * Run to three periods past the 161st rising edge after enable, for 128 bits after 32
 .tran 0.5n {168.5*period} uic

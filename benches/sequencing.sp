@@ -77,26 +77,21 @@ Creset_clear reset_clear 0 200f
 Blevel_set level_set 0 V = v(reset_set)/max(v(vdd_power), 0.1)
 Blevel_clear level_clear 0 V = v(reset_clear)/max(v(vdd_power), 0.1)
 
-* force the power-up state of every sequencer flip-flop
-* Each dfrtp_1 holds Q on a_1108_47# and D on a_761_289#, with a_1283_21# and a_543_47# their complements. An
-* imbalance of 0.3 V at 0 V supply sets the state. Without the clear, the first instance ramps up with reset low.
-.ic v(xset.xsync1.a_1108_47#)=0.3 v(xset.xsync1.a_1283_21#)=0 v(xset.xsync1.a_761_289#)=0.3 v(xset.xsync1.a_543_47#)=0
-.ic v(xset.xsync2.a_1108_47#)=0.3 v(xset.xsync2.a_1283_21#)=0 v(xset.xsync2.a_761_289#)=0.3 v(xset.xsync2.a_543_47#)=0
-.ic v(xset.xcount3.a_1108_47#)=0.3 v(xset.xcount3.a_1283_21#)=0 v(xset.xcount3.a_761_289#)=0.3 v(xset.xcount3.a_543_47#)=0
-.ic v(xset.xcount4.a_1108_47#)=0.3 v(xset.xcount4.a_1283_21#)=0 v(xset.xcount4.a_761_289#)=0.3 v(xset.xcount4.a_543_47#)=0
-.ic v(xset.xcount5.a_1108_47#)=0.3 v(xset.xcount5.a_1283_21#)=0 v(xset.xcount5.a_761_289#)=0.3 v(xset.xcount5.a_543_47#)=0
-.ic v(xset.xcount6.a_1108_47#)=0.3 v(xset.xcount6.a_1283_21#)=0 v(xset.xcount6.a_761_289#)=0.3 v(xset.xcount6.a_543_47#)=0
-.ic v(xset.xdone.a_1108_47#)=0.3 v(xset.xdone.a_1283_21#)=0 v(xset.xdone.a_761_289#)=0.3 v(xset.xdone.a_543_47#)=0
-.ic v(xclear.xsync1.a_1108_47#)=0 v(xclear.xsync1.a_1283_21#)=0.3 v(xclear.xsync1.a_761_289#)=0 v(xclear.xsync1.a_543_47#)=0.3
-.ic v(xclear.xsync2.a_1108_47#)=0 v(xclear.xsync2.a_1283_21#)=0.3 v(xclear.xsync2.a_761_289#)=0 v(xclear.xsync2.a_543_47#)=0.3
-.ic v(xclear.xcount3.a_1108_47#)=0 v(xclear.xcount3.a_1283_21#)=0.3 v(xclear.xcount3.a_761_289#)=0 v(xclear.xcount3.a_543_47#)=0.3
-.ic v(xclear.xcount4.a_1108_47#)=0 v(xclear.xcount4.a_1283_21#)=0.3 v(xclear.xcount4.a_761_289#)=0 v(xclear.xcount4.a_543_47#)=0.3
-.ic v(xclear.xcount5.a_1108_47#)=0 v(xclear.xcount5.a_1283_21#)=0.3 v(xclear.xcount5.a_761_289#)=0 v(xclear.xcount5.a_543_47#)=0.3
-.ic v(xclear.xcount6.a_1108_47#)=0 v(xclear.xcount6.a_1283_21#)=0.3 v(xclear.xcount6.a_761_289#)=0 v(xclear.xcount6.a_543_47#)=0.3
-.ic v(xclear.xdone.a_1108_47#)=0 v(xclear.xdone.a_1283_21#)=0.3 v(xclear.xdone.a_761_289#)=0 v(xclear.xdone.a_543_47#)=0.3
+* force the power-up state of every sequencer stage
+* Each stage holds its data on m and q, with mb and s their complements. An imbalance of 0.3 V at 0 V
+* supply sets the state. xset starts at 0001, where reset is low, and xclear at 0000. Without the clear,
+* the first ramps up with reset low.
+.ic v(xset.xstage1.m)=0 v(xset.q1)=0 v(xset.xstage1.mb)=0.3 v(xset.xstage1.s)=0.3
+.ic v(xset.xstage2.m)=0 v(xset.q2)=0 v(xset.xstage2.mb)=0.3 v(xset.xstage2.s)=0.3
+.ic v(xset.xstage3.m)=0 v(xset.q3)=0 v(xset.xstage3.mb)=0.3 v(xset.xstage3.s)=0.3
+.ic v(xset.xstage4.m)=0.3 v(xset.q4)=0.3 v(xset.xstage4.mb)=0 v(xset.xstage4.s)=0
+.ic v(xclear.xstage1.m)=0 v(xclear.q1)=0 v(xclear.xstage1.mb)=0.3 v(xclear.xstage1.s)=0.3
+.ic v(xclear.xstage2.m)=0 v(xclear.q2)=0 v(xclear.xstage2.mb)=0.3 v(xclear.xstage2.s)=0.3
+.ic v(xclear.xstage3.m)=0 v(xclear.q3)=0 v(xclear.xstage3.mb)=0.3 v(xclear.xstage3.s)=0.3
+.ic v(xclear.xstage4.m)=0 v(xclear.q4)=0 v(xclear.xstage4.mb)=0.3 v(xclear.xstage4.s)=0.3
 
-* Use KLU, because the sparse solver spent a fifth of the run factoring the five cells' matrix.
-.option klu
+* Keep the sparse solver. With KLU the initial conditions on the sequencer stages took ten times the
+* Newton iterations of the same run without them.
 .save v(clk_wake) v(clk_phase) v(clk_late) v(clk_set) v(clk_clear)
 + v(bgood_wake) v(bgood_phase) v(bgood_late) v(bgood_set) v(bgood_clear)
 + v(reset_wake) v(reset_phase) v(reset_late) v(reset_set) v(reset_clear) v(level_set) v(level_clear)
