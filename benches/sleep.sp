@@ -40,12 +40,11 @@ sleep: supply current in sleep after each way of entering it
 .param gate_start_b={ramping ? 0.3*(1 - gate_open) : vdd}
 .ic v(xmod.xclocking.xgate.a_642_307#)={gate_start} v(xmod.xclocking.xgate.a_476_413#)={gate_start_b}
 
-* Use Gear integration and a 0.5 ns step limit while the quantizer decides. The StrongARM can
-* settle the wrong way inside one long step across the gated clock's edge, which a 1 ns limit
-* still allowed at fast. With the clock held, 5 ns is enough.
-.param step={converting || rewake ? 0.5n : 5n}
+* Use Gear integration, a 0.8 ns step limit and trtol=5 while the quantizer decides, as the
+* modulator bench does. With the clock held, 5 ns is enough.
+.param step={converting || rewake ? 0.8n : 5n}
 .tran {step} {sleep_end + (rewake ? 64*period : 0)}
-.option method=gear
+.option method=gear trtol=5
 
 * Solve with KLU, as the wake bench does, and leave bypass off
 .option klu

@@ -11,12 +11,12 @@ wake: enable to the first valid bit
 .param clock_stop={clock_delay > 0 ? 3.25*period : 1}
 .param clock_restart={clock_delay > 0 ? (4 + clock_delay)*period + period/4 : 2}
 
-* Stop 60.5 periods after enable. A wake at the 2 us limit still leaves the ten settled periods of
-* the final window, with nine to spare.
-.tran 0.5n {64.5*period}
-* Use Gear integration and a 0.5 ns step limit. The StrongARM can settle the wrong way inside
-* one long step across the gated clock's edge, which a 1 ns limit still allowed at fast.
-.option method=gear
+* Stop 52.5 periods after enable. A wake at the 2 us limit still leaves the ten settled periods of
+* the final window, with one to spare.
+.tran 0.8n {56.5*period}
+* Use Gear integration, a 0.8 ns step limit and trtol=5. The StrongARM can settle the wrong way
+* inside one long step across the gated clock's edge, which a 1 ns limit still allowed at fast.
+.option method=gear trtol=5
 
 * Solve with KLU, and leave bypass off: at typical bypass read wake_us two periods late and
 * sleep_ua 4 to 16% low.

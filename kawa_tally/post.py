@@ -10,7 +10,7 @@ from . import measure, raw
 
 FIRST_CYCLE = 32
 CYCLES = 256
-POWERUP_CYCLES = 128
+POWERUP_CYCLES = 64
 COMMON_MODE = 0.9
 FINAL_CYCLES = 10
 DEAD_BAND = 0.005  # v2 moves below 1 mV before the decision, and the hysteresis is below 0.05 mV

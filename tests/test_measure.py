@@ -500,8 +500,8 @@ def post_figures(monkeypatch, capsys, bench, run):
     return status, printed
 
 
-def test_powerup_counts_128_cycles_after_32(monkeypatch, capsys):
-    run = modulator_run(300, flipped=[100, 200])
+def test_powerup_counts_64_cycles_after_32(monkeypatch, capsys):
+    run = modulator_run(300, flipped=[60, 200])
     status, printed = post_figures(monkeypatch, capsys, "powerup", run)
     assert status == 0
     assert float(printed["ones"]) == pytest.approx(0.75)
@@ -512,7 +512,7 @@ def test_powerup_counts_128_cycles_after_32(monkeypatch, capsys):
 
 
 def test_powerup_window_fits_a_short_run(monkeypatch, capsys):
-    run = modulator_run(170)
+    run = modulator_run(106)
     status, printed = post_figures(monkeypatch, capsys, "powerup", run)
     assert status == 0
     assert float(printed["ones"]) == pytest.approx(0.75)
