@@ -79,8 +79,7 @@ Blevel_clear level_clear 0 V = v(reset_clear)/max(v(vdd_power), 0.1)
 
 * force the power-up state of every sequencer stage
 * Each stage holds its data on m and q, with mb and s their complements. An imbalance of 0.3 V at 0 V
-* supply sets the state. xset starts at 0001, where reset is low, and xclear at 0000. Without the clear,
-* the first ramps up with reset low.
+* supply sets the state. xset starts at 0001, the state that drives reset low, and xclear at 0000.
 .ic v(xset.xstage1.m)=0 v(xset.q1)=0 v(xset.xstage1.mb)=0.3 v(xset.xstage1.s)=0.3
 .ic v(xset.xstage2.m)=0 v(xset.q2)=0 v(xset.xstage2.mb)=0.3 v(xset.xstage2.s)=0.3
 .ic v(xset.xstage3.m)=0 v(xset.q3)=0 v(xset.xstage3.mb)=0.3 v(xset.xstage3.s)=0.3
