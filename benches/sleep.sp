@@ -40,9 +40,10 @@ sleep: supply current in sleep after each way of entering it
 .param gate_start_b={ramping ? 0.3*(1 - gate_open) : vdd}
 .ic v(xmod.xclocking.xgate.a_642_307#)={gate_start} v(xmod.xclocking.xgate.a_476_413#)={gate_start_b}
 
-* Use Gear integration, a 0.8 ns step limit and trtol=5 while the quantizer decides, as the
-* modulator bench does. With the clock held, 5 ns is enough.
-.param step={converting || rewake ? 0.8n : 5n}
+* Use Gear integration, a 0.8 ns step limit and trtol=5 for a wake, as the modulator bench does.
+* Elsewhere 5 ns is enough, because no sleep figure rests on a decision. In sequences 0 and 1 the
+* sleep current under 5 ns was within 3% of that under 0.8 ns at every corner.
+.param step={rewake ? 0.8n : 5n}
 .tran {step} {sleep_end + (rewake ? 64*period : 0)}
 .option method=gear trtol=5
 
