@@ -1,10 +1,10 @@
 modulator: fraction of ones at a DC input, from sleep
 .include modulator_setup.sp
 
-.tran 0.8n {290.5*period}
-* Use Gear integration, a 0.8 ns step limit and trtol=5. The StrongARM can settle the wrong way
-* inside one long step across the gated clock's edge, which a 1 ns limit still allowed at fast.
-.option method=gear trtol=5
+.tran 0.5n {290.5*period}
+* Use Gear integration and a 0.5 ns step limit. The StrongARM can settle the wrong way inside
+* one long step across the gated clock's edge, which a 1 ns limit still allowed at fast.
+.option method=gear
 
 * Solve with KLU, which took 22 to 38% less CPU time than the sparse solver and made the same
 * decisions up to the first near tie. Its operating point can need gmin or source stepping. Leave

@@ -6,8 +6,8 @@ overload: recovery from 1.1 of full scale to half of full scale
 .param overload_fraction=0.6
 .param overload_end={96.25*period}
 
-.tran 0.8n {290.5*period}
-.option method=gear trtol=5
+.tran 0.5n {290.5*period}
+.option method=gear
 .option klu
 .option gminsteps=100 srcsteps=100
 

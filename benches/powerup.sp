@@ -18,10 +18,10 @@ powerup: conversion after a supply ramp with enable tied high
 .ic v(xmod.xclocking.xstage4.m)={0.3*released} v(xmod.xclocking.q4)={0.3*released} v(xmod.xclocking.xstage4.mb)={0.3*(1-released)} v(xmod.xclocking.xstage4.s)={0.3*(1-released)}
 
 * Run to three periods past the 97th rising edge after enable, for 64 bits after 32
-.tran 0.8n {104.5*period} uic
-* Use Gear integration, a 0.8 ns step limit and trtol=5. The StrongARM can settle the wrong way
-* inside one long step across the gated clock's edge, which a 1 ns limit still allowed at fast.
-.option method=gear trtol=5
+.tran 0.5n {104.5*period} uic
+* Use Gear integration and a 0.5 ns step limit. The StrongARM can settle the wrong way inside
+* one long step across the gated clock's edge, which a 1 ns limit still allowed at fast.
+.option method=gear
 
 * Solve with KLU, as the modulator bench does. Every node starts at 0 V, so no operating point is solved.
 .option klu

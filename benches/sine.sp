@@ -6,8 +6,8 @@ sine: bitstream of a -6 dBFS sine, for the harmonics of the transistor loop
 .param sine_amplitude=0.5
 .param sine_frequency={3/(4096*period)}
 
-.tran 0.8n {4165.5*period}
-.option method=gear trtol=5
+.tran 0.5n {4165.5*period}
+.option method=gear
 .option klu
 .option gminsteps=100 srcsteps=100
 

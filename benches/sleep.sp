@@ -40,12 +40,12 @@ sleep: supply current in sleep after each way of entering it
 .param gate_start_b={ramping ? 0.3*(1 - gate_open) : vdd}
 .ic v(xmod.xclocking.xgate.a_642_307#)={gate_start} v(xmod.xclocking.xgate.a_476_413#)={gate_start_b}
 
-* Use Gear integration, a 0.8 ns step limit and trtol=5 for a wake, as the modulator bench does.
-* Elsewhere 5 ns is enough, because no sleep figure rests on a decision. In sequences 0 and 1 the
-* sleep current under 5 ns was within 3% of that under 0.8 ns at every corner.
-.param step={rewake ? 0.8n : 5n}
+* Use Gear integration and a 0.5 ns step limit for a wake, as the modulator bench does. Elsewhere
+* 5 ns is enough, because no sleep figure rests on a decision. In sequences 0 and 1 the sleep
+* current under 5 ns was within 1% of that under 0.5 ns, and within 10% at slow, where it is 0.3 nA.
+.param step={rewake ? 0.5n : 5n}
 .tran {step} {sleep_end + (rewake ? 64*period : 0)}
-.option method=gear trtol=5
+.option method=gear
 
 * Solve with KLU, as the wake bench does, and leave bypass off
 .option klu

@@ -13,10 +13,10 @@ wake: enable to the first valid bit
 
 * Stop 52.5 periods after enable. A wake at the 2 us limit still leaves the ten settled periods of
 * the final window, with one to spare.
-.tran 0.8n {56.5*period}
-* Use Gear integration, a 0.8 ns step limit and trtol=5. The StrongARM can settle the wrong way
-* inside one long step across the gated clock's edge, which a 1 ns limit still allowed at fast.
-.option method=gear trtol=5
+.tran 0.5n {56.5*period}
+* Use Gear integration and a 0.5 ns step limit. The StrongARM can settle the wrong way inside
+* one long step across the gated clock's edge, which a 1 ns limit still allowed at fast.
+.option method=gear
 
 * Solve with KLU, and leave bypass off: at typical bypass read wake_us two periods late and
 * sleep_ua 4 to 16% low.

@@ -111,7 +111,7 @@ Sweep the model's SNDR against input level from -80 to 0 dBFS at typical and slo
 
     make sweep
 
-Run the transistor loop on a -6 dBFS sine over 4096 cycles at typical and slow, for its harmonics (about 80 minutes of CPU time per corner):
+Run the transistor loop on a -6 dBFS sine over 4096 cycles at typical and slow, for its harmonics (about an hour of CPU time per corner):
 
     make sine
 
