@@ -8,7 +8,9 @@ ideal-loop arithmetic. A second reading of the plan added case 14. Cases 15 to
 and the raw files of a whole sign-off run edge by edge. Case 22 comes from the
 first sign-off run with the extracted first integrator, and cases 23 and 24
 from a review of that landing, which read the changed netlists, benches and
-configurations and ran the whole modulator in held-out sequences. The table holds every
+configurations and ran the whole modulator in held-out sequences. Case 26 comes
+from a review of the complete specification's landing, with a clean-clone run
+restricted to two cores. The table holds every
 fault that was shown with a failing case, the fix taken, and the bench or run
 that covers it now. Where the part that a case concerns does not exist yet,
 the case stands in ``signoff/pending`` and the cover named here comes with
@@ -272,3 +274,26 @@ that part.
        notes: second harmonic -66.0 to -83.3 dBc at slow and -72.6 to -82.1
        dBc at typical, the third at -78.5 and -78.7 dBc, which stands in
        ``signoff/pending``; tests of the fit and of the centred band
+   * - 26
+     - ``.ci/run`` on a clean clone restricted to two cores
+       (``taskset -c 0,1``) took 4,946 s (82 minutes), with a summed run
+       time of 9,280 s, 87% of it in whole-modulator benches whose every
+       Newton iteration evaluated 562 MOSFETs, 242 of them the clocking
+       cell's standard cells. The machine kind is documented with two cores,
+       so a host twice as slow would not land.
+     - serious, landing
+     - The sequencer is a four-stage Johnson counter of own static
+       flip-flops (102 MOSFETs in place of 196 in seven dfrtp_1), the
+       whole-modulator benches step at 0.8 ns with trtol 5, the converting
+       sleep sequences at 5 ns, and the power-up count and the wake tail are
+       shorter. Time-outs are 1.5 times the slowest run of the two-core run.
+       A 0.8 ns step with trtol 5 made the same decisions as 0.1 ns to the
+       first near tie at every corner and input but moved the slow sine by
+       0.84 dB, so it is not kept. The two-core run is about 67 minutes by
+       estimate, above the 60 aimed at, and stands in ``signoff/pending`` as
+       run_cost.
+     - the clean-clone runs on two cores of 7318378 (2026-12-22 23:04 UTC)
+       and on eight cores of b1979c3 (2026-12-23 00:13 UTC), and the
+       decision-by-decision table against 0.1 ns, all in the design
+       notes (CPU time, Two cores); rows sequencing_edges and their power-up
+       and mismatch cases, sleep_current and wake at every corner

@@ -177,13 +177,13 @@ The preamp is an lvt pair (W=4 L=0.25) with 20 kOhm loads and a 28.5 uA tail, wi
 | quantizer supply (uA) | 32.8 | 29.0 | 28.4 | 38.0 |
 | clocking supply (uA) | 3.12 | 2.63 | 2.73 | 4.00 |
 
-The figures come from `quantizer` at each corner with the 0.5 ns step limit of the benches with the quantizer, before the clocking cell forced its clock low in sleep. The AND that does that adds 0.12 ns to delay_ns at slow (0.951 ns).
+The figures come from `quantizer` at each corner with the 0.5 ns step limit of the benches with the quantizer, before the clocking cell forced its clock low in sleep. The AND that does that adds 0.12 ns to delay_ns at slow (0.951 ns). With the Johnson-counter sequencer, whose clock buffer is the only sequencer load on the gated clock, the bench at slow reads delay_ns 0.943 and a clocking supply of 2.45 uA, against 2.63 uA for the seven dfrtp_1 flip-flops (the two-core clean-clone run of 7318378).
 
 The hysteresis is an upper bound set by the ramp's step of 50 uV a cycle. The flips occurred at +26 and -26 uV. With the mirrored slave the falling clock edge reaches the crossing of bit and bit_b in 0.27 ns at fast, 0.34 ns at typical and 0.48 ns at slow and slow_hot (`transitions`), within the 1 ns of the excess-delay budget. The quantizer bench at slow reads delay_ns 0.957 with it, since the decision at srq is unchanged.
 
 ### Clock gate and reset sequencing
 
-The clocking cell gates clk_in with sky130_fd_sc_hd__dlclkp_1, whose output an and2_4 with enable drives to the quantizer, and holds both integrators in reset until the bias is good. The AND keeps the quantizer's clock low in sleep whatever the level at which clk_in stopped (see Sleep state). The sequencer is a shift register of seven dfrtp_1 flip-flops, every one clocked by the gated clock. The first stage takes a constant one from a conb_1 tie cell, and reset is the last stage inverted by an inv_4, which drives the 200 fF of reset switch gates in both integrators.
+The clocking cell gates clk_in with sky130_fd_sc_hd__dlclkp_1, whose output an and2_4 with enable drives to the quantizer, and holds both integrators in reset until the bias is good. The AND keeps the quantizer's clock low in sleep whatever the level at which clk_in stopped (see Sleep state). The sequencer is a four-stage Johnson counter of static master-slave flip-flops drawn from the kit's devices (sequencer_stage, 20 MOSFETs each, with hvt PMOS as in the standard cells, to keep the sleep leakage), every stage clocked by the gated clock through one shared two-inverter buffer. From the cleared state 0000 the counter runs 1000, 1100, 1110, 1111, 0111, 0011 and 0001, and the last stage takes q3 OR q4, which holds it at 0001. Reset is NAND(q3_b, q4), so it is high in every state but 0001, and the NAND is sized like an inv_4 to drive the 200 fF of reset switch gates in both integrators.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -193,7 +193,9 @@ The clocking cell gates clk_in with sky130_fd_sc_hd__dlclkp_1, whose output an a
 | clk | output | gated clock to the quantizer |
 | reset | output | high holds both integrators with their capacitors shorted |
 
-An and2_1 clears every flip-flop asynchronously while enable AND bgood is low. Reset is therefore high in sleep, from the start of any supply ramp (bgood is low then), and whenever the bias drops bgood, whatever state the flip-flops powered up in. When bgood rises, the first two stages synchronise the release of the clear, and reset falls on the 7th rising edge of the gated clock after bgood rises. If bgood rises just before an edge, inside the recovery time of the first stage, that edge is missed and reset falls on the 8th. Runs made by hand outside the bench, stepping bgood towards the edge in 10 ps steps, put that window at the last 30 ps before the gated edge at typical and the last 20 ps at slow.
+A NAND of enable and bgood clears every stage asynchronously, in its master and in its slave, while enable AND bgood is low. Reset is therefore high in sleep, from the start of any supply ramp (bgood is low then), and whenever the bias drops bgood, whatever state the stages powered up in. Because the clear acts on both latches, a release in the high phase of the clock also waits for the next rising edge. Only the first stage can change at the first edge after the release, since every other stage's input equals its cleared state, and the second stage samples it a period later, so the first two stages synchronise the release as the former two-flop synchroniser did. Reset falls on the 7th rising edge of the gated clock after bgood rises. If bgood rises just before an edge, inside the recovery time of the first stage, that edge is missed and reset falls on the 8th. A private deck that moved bgood (through 1 kOhm with a 1 ns edge) towards a gated edge in 20 ps steps put that window at the last 140 to 160 ps before the edge at typical and the last 210 to 230 ps at slow.
+
+Once the counter rests at 0001 its stages no longer change, but the shared clock buffer still toggles with the gated clock.
 
 The `sequencing` bench runs five clocking cells side by side, each with its gated clock loaded by an inv_4 and 15 fF, and its reset by 200 fF. clk_in comes through 50 Ohm with 0.5 ns edges, and enable and bgood through 1 kOhm with 1 ns edges. reset_edges counts the rising edges of the gated clock from bgood crossing half the supply to reset falling, and reset_release_ns is the time from the releasing edge to reset falling. The `quantizer` bench times its reset_release_ns from the clk_in edge, so its figure includes the delay of the clock gate.
 
@@ -206,24 +208,22 @@ The `sequencing` bench runs five clocking cells side by side, each with its gate
 | enable and bgood dropped after four counted edges, then raised again | reset_edges_restart, from the second bgood |
 | supply ramp from 0 V in 0.5 us with enable tied high, bgood 350 ns after the ramp | reset_edges_set, reset_edges_clear, powerup_reset_min |
 
-In the power-up case, initial conditions on the storage nodes of every flip-flop start one cell in the state that releases reset at once and the other in the cleared state. A copy of the cell without the clear ramps up with reset low from the first state and high from the second, at typical, slow and fast. powerup_reset_min is the lowest reset level of both cells, as a fraction of the supply, from 1.2 V of the ramp until bgood rises.
+In the power-up case, initial conditions on the storage nodes of every stage start one cell at 0001, the state that drives reset low, and the other at 0000. powerup_reset_min is the lowest reset level of both cells, as a fraction of the supply, from 1.2 V of the ramp until bgood rises.
 
 | Figure (`sequencing`) | typical | slow | slow_hot | fast |
 |---|---|---|---|---|
 | reset_edges | 7 | 7 | 7 | 7 |
 | reset_edges_before | 7 | 7 | 7 | 7 |
-| good_lead_ns | 0.487 | 0.586 | 0.570 | 0.437 |
+| good_lead_ns | 0.470 | 0.697 | 0.685 | 0.475 |
 | reset_edges_after | 7 | 7 | 7 | 7 |
-| good_lag_ns | 0.612 | 0.515 | 0.530 | 0.663 |
+| good_lag_ns | 0.629 | 0.403 | 0.415 | 0.625 |
 | reset_edges_late | 7 | 7 | 7 | 7 |
 | reset_edges_restart | 7 | 7 | 7 | 7 |
 | reset_edges_set, reset_edges_clear | 7, 7 | 7, 7 | 7, 7 | 7, 7 |
-| powerup_reset_min | 0.998 | 0.997 | 0.998 | 0.999 |
-| reset_release_ns | 0.519 | 0.809 | 0.841 | 0.384 |
+| powerup_reset_min | 0.998 | 0.997 | 0.999 | 0.998 |
+| reset_release_ns | 0.820 | 1.321 | 1.309 | 0.629 |
 
-Six mismatch samples of `sequencing` at typical gave 7 edges in every case, reset_release_ns from 0.492 to 0.522 and powerup_reset_min from 0.9983 to 0.9984. One run takes about 70 s of CPU time at typical. The first cut of the bench, with a cell for each case over 2.1 us and a 0.1 ns step limit, took 18 minutes. The cases now share cells in turn, the step limit is 5 ns, and KLU solves the matrix.
-
-The seven flip-flops run for the whole conversion, so the cell draws 2.6 to 4.0 uA in `quantizer` at the four corners, against 1.5 to 2.3 uA for the ripple counter.
+The figures come from private `signoff sim` runs of the bench at each corner on this session's host. One run takes about 17 s of CPU time at typical with the sparse solver, against 28 s for the seven dfrtp_1 flip-flops with KLU. With KLU, the initial conditions on the new stages took about ten times the Newton iterations of the same run without them (41,000 against 4,200 over the first 12 periods), so the bench keeps the sparse solver. The first cut of the bench, with a cell for each case over 2.1 us and a 0.1 ns step limit, took 18 minutes. The cases now share cells in turn and the step limit is 5 ns.
 
 ### Failures and fixes
 
@@ -235,6 +235,8 @@ The seven flip-flops run for the whole conversion, so the cell draws 2.6 to 4.0 
 - The first sequencer, a ripple counter of dfrbp_1 flip-flops that released reset on the 24th gated edge, was cleared only by enable low. At a power-up with enable already high it came up in any state. Its done flag could power up set, so reset never rose and the DAC1 reference of the first integrator was never held, and other states released reset after 1 to 23 edges, before the bias had settled. The quantizer bench held enable low for its first 20 ns to avoid this. Every flip-flop is now cleared while enable AND bgood is low, and bgood is low from the start of any supply ramp.
 - Under mismatch, the flags of the ripple counter, clocked by its ripple outputs, captured early, and one seeded sample at typical released reset on the 20th gated edge instead of the 24th. Every flip-flop now runs on the gated clock itself.
 - The ripple counter counted from the first clock edge after enable rather than from the moment the bias was good, so a clock that started late after enable broke the 2 us wake limit. The count now starts when bgood rises, through the two synchronising stages.
+- The first run of the `sequencing` bench with the Johnson counter took 309 s against 28 s for the shift register. Under KLU the initial conditions on the stages' storage nodes made each time point take about 30 Newton iterations, against about 6 without them or with the sparse solver, which the bench now keeps.
+- With standard-threshold PMOS in the new stages, the sleeping modulator drew 1.110 uA at fast (sleep sequence 0, private run), against 0.997 uA with hvt PMOS, and the wake bench's sleep current before enable rose from 1.23 to 1.43 uA. The stages now use hvt PMOS, as the standard cells do.
 - Measured from 1.0 V of the ramp, the power-up reset level fell to 0.02 of the supply at slow, because the hvt PMOS devices of the standard cells cannot pull reset up below about 1.15 V at -40 C. The level is held from 1.2 V, where it is at least 0.997 at every corner.
 
 Note that with v2p exactly equal to v2n, as in reset, the StrongARM can stay metastable for the whole high phase in ngspice, which has no noise. The SR latch still resolves and bit stays at full swing.
@@ -243,7 +245,7 @@ Note that with v2p exactly equal to v2n, as in reset, the StrongARM can stay met
 
 With enable low every bias current is off, and each cell ties the nodes that would otherwise float to the rail that keeps their devices off. In the integrators these are the gate lines of every mirror and cascode and each node between two off devices, 29 and 24 minimum devices driven by a local inverter of enable. The tail of the input pair goes low, which turns the pair on and pulls the folding nodes down with it, and the CMFB tail goes high, because the CMFB pair's sense gate still sits at the input common mode and would otherwise conduct into a tied node. The quantizer ties its bias line low and the preamp and StrongARM tails high, and forces the SR latch and the master latch of the retiming flip-flop to zero, so bit is low in sleep and no latch can rest at its balance point. The clocking cell's flip-flops are held cleared, and the bias cell cuts the supply of its pass device and copies.
 
-The sleeping modulator (the modulator bench with enable and the clock held low, in a private copy) was solved at gmin 1e-12 and 1e-9 at every corner. It converges without gmin stepping, source stepping or the transient fallback, and every node agrees within 10 mV between the two runs except two that a conducting device holds only in weak inversion: the inner node of the SR latch's NAND stack (150 to 205 mV apart) and, at slow and slow_hot, the DAC2 switch node of integrator2 (143 mV and 34 mV), whose switch sees a gate drive below its threshold when the input sits at 1.15 V. Both sit between rails and neither feeds an analog state at wake. The supply current of that operating point is 4.9 nA at typical, 0.4 nA at slow, 14 nA at slow_hot and 0.92 uA at fast. At fast, a copy with a supply for each cell puts 0.48 uA in the quantizer and 0.22 and 0.21 uA in the two integrators, whose largest devices (the lvt top sources among them) are off with the whole supply across them, against 7 nA in the bias cell and 3 nA in the clocking cell. The sleep state was checked again with the common-mode trim in place. The `wake` bench prints the sleep current from a transient at every corner.
+The sleeping modulator (the modulator bench with enable and the clock held low, in a private copy) was solved at gmin 1e-12 and 1e-9 at every corner. It converges without gmin stepping, source stepping or the transient fallback, and every node agrees within 10 mV between the two runs except two that a conducting device holds only in weak inversion: the inner node of the SR latch's NAND stack (150 to 205 mV apart) and, at slow and slow_hot, the DAC2 switch node of integrator2 (143 mV and 34 mV), whose switch sees a gate drive below its threshold when the input sits at 1.15 V. Both sit between rails and neither feeds an analog state at wake. The supply current of that operating point is 4.9 nA at typical, 0.4 nA at slow, 14 nA at slow_hot and 0.92 uA at fast. At fast, a copy with a supply for each cell puts 0.48 uA in the quantizer and 0.22 and 0.21 uA in the two integrators, whose largest devices (the lvt top sources among them) are off with the whole supply across them, against 7 nA in the bias cell and 3 nA in the clocking cell, then built of standard cells. The sleep state was checked again with the common-mode trim in place. The `wake` bench prints the sleep current from a transient at every corner.
 
 ### One sleeping state
 
@@ -421,11 +423,11 @@ The 0.1 ns runs took 752 to 843 s each. KLU made the same decisions as the spars
 
 ### Power-up, wake and a late clock
 
-The `powerup` bench ramps the supply from 0 V in 0.5 us with enable rising along with it, from every node at 0 V, and counts 128 bits after cycle 32, with the decisions against v2 checked as in the `modulator` bench. Initial conditions on the storage nodes of the clocking cell's seven flip-flops force their power-up state: with released=1 every stage comes up set, so reset would stay low from the start, and with released=0 every stage comes up clear. In a private copy of the run at slow with its reset saved, reset sat at 0.19 V at 300 ns into the ramp with released=1 against 0.46 V with released=0, so the forcing takes hold, and in both cases the clear from bias-good had raised reset to the supply by 500 ns. Both cases then convert (ones 0.75 at typical and at slow, no wrong decision), held by the project rows `powerup_released`, `powerup_cleared` and `powerup_decisions`.
+The `powerup` bench ramps the supply from 0 V in 0.5 us with enable rising along with it, from every node at 0 V, and counts 64 bits after cycle 32 (128 until the two-core work), with the decisions against v2 checked as in the `modulator` bench. Initial conditions on the storage nodes of the clocking cell's four sequencer stages force their power-up state: with released=1 the stages come up at 0001, the state that drives reset low, and with released=0 at 0000. With the former seven dfrtp_1 flip-flops, a private copy of the run at slow with its reset saved showed reset at 0.19 V at 300 ns into the ramp with released=1 against 0.46 V with released=0, so the forcing took hold, and in both cases the clear from bias-good had raised reset to the supply by 500 ns. That copy was not run again with the new stages. Both cases then convert (ones 0.75 at typical and at slow, no wrong decision), held by the project rows `powerup_released`, `powerup_cleared` and `powerup_decisions`.
 
 The `wake` bench can hold its clock low from a quarter period after the third sleeping edge until clock_delay periods after enable (parameter clock_delay). The reset count then starts at the first edge after the restart, not at bias-good. With clock_delay = 20, which puts the first edge 1.0 us after enable, wake_us is 1.367 us at typical, slow and fast and 1.416 us at slow_hot (the whole `signoff run` of 2026-12-21 07:17 UTC, and the same in the clean-clone CI run of 09:36 UTC), held by the project row `wake_late_clock`. The README therefore states that the clock must run within 1 us of enable.
 
-The `wake` bench raises enable after four sleeping cycles (enable_time of four periods) with input_fraction 0.1 and runs until 60.5 periods after enable. A clock period counts as valid when its mean supply current lies within 2% of the mean of the last ten periods, the mean common modes of both integrators lie within 10 mV of 0.9 V, and the integrators' reset is low for the whole period. The bit decided at the edge that opens the first period of the lasting valid run is delivered half a period later, and that time from enable is wake_us. Without the reset condition the bench read 0.68 to 0.88 us, before the integrators even start, because the supply current and the common modes settle during reset. With it, the bench reads 0.928 us at typical, 1.025 us at slow, 1.074 us at slow_hot and 0.830 us at fast, and 0.928 to 0.977 us over the six mismatch samples at typical (the same run). The sleep current before enable, with the clock running, is 0.18 uA at typical, 0.11 uA at slow, 0.14 uA at slow_hot and 1.23 uA at fast.
+The `wake` bench raises enable after four sleeping cycles (enable_time of four periods) with input_fraction 0.1 and runs until 52.5 periods after enable (60.5 until the two-core work). A clock period counts as valid when its mean supply current lies within 2% of the mean of the last ten periods, the mean common modes of both integrators lie within 10 mV of 0.9 V, and the integrators' reset is low for the whole period. The bit decided at the edge that opens the first period of the lasting valid run is delivered half a period later, and that time from enable is wake_us. Without the reset condition the bench read 0.68 to 0.88 us, before the integrators even start, because the supply current and the common modes settle during reset. With it, the bench reads 0.928 us at typical, 1.025 us at slow, 1.074 us at slow_hot and 0.830 us at fast, and 0.928 to 0.977 us over the six mismatch samples at typical (the same run). The sleep current before enable, with the clock running, is 0.18 uA at typical, 0.11 uA at slow, 0.14 uA at slow_hot and 1.23 uA at fast.
 
 ## Harmonics of the transistor loop
 
@@ -502,6 +504,19 @@ The second harmonic now meets the -80 dBc aimed at. The third stays above it at 
 
 The loop model with the fitted slow blocks and a DAC skew of 60 ps, the skew that gives the landed error of 1229 ppm (one transition's error is the skew over the period), reads -71 dBc for the second harmonic on the same bin-5 record, against -66 dBc on the transistors. With the skew that the repaired crossing gives it reads -86 to -89 dBc.
 
+### Scatter between records
+
+The two-core work ran the same bin-3 sine at slow four more times in private copies of the `sine` bench, with the step settings and clocking cells below (the Johnson counter before its PMOS became hvt), on 2026-12-22 between 21:35 and 23:42 UTC.
+
+| Clocking cell | Step control | SNDR | Second | Third |
+|---|---|---|---|---|
+| seven dfrtp_1 (the run of 05:57 UTC above) | 0.5 ns, trtol 7 | 76.4 | -83.3 | -78.5 |
+| seven dfrtp_1 | 0.8 ns, trtol 5 | 74.4 | -78.8 | -76.7 |
+| Johnson counter | 0.5 ns, trtol 7 | 74.2 | -78.2 | -76.8 |
+| Johnson counter | 0.8 ns, trtol 5 | 75.1 | -78.9 | -78.0 |
+
+The clocking cell holds no analog state of the loop once reset falls, and the former cell moved by 2.0 dB of SNDR and 4.5 dB of second harmonic between two step settings, against 0.8 and 0.7 dB for the new one. A single 4096-cycle record therefore scatters by about 2 dB in SNDR, 5 dB in the second harmonic and 1.5 dB in the third, which a near tie decided one way or the other starts, and one record can't show a change smaller than that. No record with a different tone phase or a second seed was run to measure the scatter directly.
+
 ### The third harmonic: cause found in the model, not yet repaired
 
 The loop model, fed the blocks that the model bench fitted in the clean-clone run of 4d4fee1 and run on the transistor sine's record (bin 3 of 4096 cycles after 68, -6 dBFS, devices silent), was changed in a private copy so that OTA1's output current follows slew1 * tanh(gm1 * x1 / slew1), a soft approach to its measured current limit, in place of the linear law that is clipped hard at slew1. With 64 steps a period the model then read 76.1 dB, second harmonic -83.6 dBc and third -78.7 dBc at slow, and 74.8 dB, -83.9 and -78.3 dBc at typical, against the transistors' 76.4 dB, -83.3 and -78.5 dBc at slow and 73.9 dB, -82.1 and -78.7 dBc at typical (sine runs of attempt 2 above). The linear model reads -91.5 and -90.7 dBc for the third harmonic. With a tanh scale of 60 uA the third harmonic fell to -89.9 dBc at slow, and compressing OTA2 as well toward its own limit, in runs of 32 steps a period, moved the SNDR by up to 1.4 dB and the third harmonic by up to 1.7 dB (typical). So the third harmonic and the model gap both come from OTA1's input pair compressing as it delivers the DAC1 and input current into C1 (by an estimate from the fitted blocks, not a run: DAC1's 9.1 uA and the input's 4.5 uA peak against its 28 uA limit at slow). The model as landed does not carry this compression, so model_sndr is optimistic by about 3 to 5 dB. These runs are private and are not a third attempt at the harmonic: the repair (a wider linear range or more current in OTA1's pair, and the compression in the model with its CPU time) is still to do, and both rows stay in signoff/pending.
@@ -560,7 +575,109 @@ A modulator run of 30 clock cycles at typical took 120 s of CPU time with the sc
 
 ## CPU time
 
-Every bench that holds the quantizer runs Gear with a 0.5 ns step limit. The modulator, powerup, wake, sleep, quantizer, sequencing and offset benches solve the matrix with KLU (`.option klu`). The noise bench keeps the sparse solver, because KLU breaks .noise, and dac1 and the loop benches keep it because KLU made them slower (dac1 16.7 to 26.5 s, integrator1_loops 6.7 to 14.5 s). No bench uses bypass. The powerup rows count 128 bits after cycle 32, so that bench stops at 168.5 periods instead of 296.5, and the wake bench stops 60.5 periods after enable instead of 100.5, which still leaves the ten-period final window and nine periods more after a wake at the 2 us limit.
+Every bench that holds the quantizer runs Gear with a 0.5 ns step limit, except the sleep bench outside a wake, which runs a 5 ns limit because none of its figures rests on a decision. The modulator, powerup, wake, sleep, quantizer and offset benches solve the matrix with KLU (`.option klu`). The noise bench keeps the sparse solver, because KLU breaks .noise, and dac1, sequencing and the loop benches keep it because KLU made them slower (dac1 16.7 to 26.5 s, integrator1_loops 6.7 to 14.5 s, sequencing about ten times the Newton iterations with its initial conditions). No bench uses bypass. The powerup rows count 64 bits after cycle 32, so that bench stops at 104.5 periods, and the wake bench stops 52.5 periods after enable, which still leaves the ten-period final window and one period more after a wake at the 2 us limit.
+
+### Two cores
+
+Continuous integration must land within 120 minutes on a host of this kind with two cores. `.ci/run` on a clean clone of e6f5f8f, restricted to two cores with `taskset -c 0,1`, took 4,946 s (82 minutes), and its summed run time was 9,280 s, 87% of it in whole-modulator benches whose every Newton iteration evaluated 562 MOSFETs. Three attempts were made, and the first and third are kept.
+
+1. The clocking cell's sequencer, seven dfrtp_1 flip-flops with 196 MOSFETs and 1,055 of the 3,504 circuit equations, is now a four-stage Johnson counter of own flip-flops with 102 MOSFETs (see Clock gate and reset sequencing). A 96-cycle copy of the modulator bench at typical and 0.5 took 57.4 s of analysis and 51,922 Newton iterations against 70.5 s and 50,623 before, and a copy with the sequencer taken out entirely took 45.5 s, so device evaluation, not the number of time points, is what the sequencer cost.
+2. Step control of the whole-modulator benches was screened on 96-cycle copies of the modulator bench with the new clocking cell (before its PMOS became hvt), and no setting is kept. trtol=2 with a 2 ns limit took 13% fewer Newton iterations at fast but 25% more at slow, where it rejected three times as many time points, and 15% more at typical with the former cell. A 1 ns limit at trtol 7 took 15 to 18% fewer iterations, but at fast and zero input its v2 drifted steadily from the 0.1 ns run's, by 5.6 mV after 60 cycles against 1.4 mV for 0.5 ns, and it decided against the 0.1 ns run's -5.7 mV at edge 90, outside the 5 mV band that the decision check allows. trtol of 2 or 3.5 with a 1 ns limit parted from the 0.1 ns run at edge 64 at fast and zero input, and a 0.7 ns limit saved 8% at fast. A 0.8 ns limit with trtol=5 took 10% fewer iterations over the twelve runs of the table below (3% at slow, 23% at fast) and made the same decisions as the 0.1 ns run to the first near tie at every corner and input, but it failed the sine (below).
+3. The project's own windows are shorter: 64 power-up bits in place of 128, a wake tail of 52.5 periods in place of 60.5, and a 5 ns step limit for the sleep sequences that do not wake again.
+
+The check of 0.8 ns with trtol 5 compared private 96-cycle copies of the modulator bench under 0.1 ns, 0.5 ns (trtol 7) and 0.8 ns (trtol 5), all with KLU and the Johnson-counter clocking cell before its PMOS became hvt, decision by decision at every corner and input. The count starts at edge 8, where the quantizer is biased at every corner. Two runs part for good at the first near tie, where both inputs lie within a few millivolts and the integration error decides, so each comparison stops there (v2 of the 0.1 ns run and of the candidate at that edge in brackets). Each run's decisions are also checked against the sign of its own v2 beyond 5 mV over edges 32 to 94.
+
+| Corner, input | 0.5 ns, trtol 7 against 0.1 ns | 0.8 ns, trtol 5 against 0.1 ns | Against own v2 beyond 5 mV (0.1, 0.5, 0.8 ns) | Newton iterations (0.1, 0.5, 0.8 ns) |
+|---|---|---|---|---|
+| typical, -0.5 | same to edge 78 (+2.2 / -0.2 mV) | same to edge 78 (+2.2 / -2.6 mV) | 0, 0, 0 | 125,625, 52,061, 48,936 |
+| typical, 0 | same to edge 78 (-1.7 / +2.1 mV) | same to edge 45 (+1.7 / -0.5 mV) | 0, 0, 0 | 125,526, 52,667, 49,844 |
+| typical, 0.5 | same to the end | same to the end | 0, 0, 0 | 125,363, 51,922, 49,029 |
+| slow, -0.5 | same to edge 74 (-0.7 / +0.2 mV) | same to edge 74 (-0.7 / +2.6 mV) | 0, 0, 0 | 126,799, 51,520, 49,769 |
+| slow, 0 | same to edge 89 (-0.9 / +1.7 mV) | same to edge 89 (-0.9 / +1.4 mV) | 0, 0, 0 | 130,223, 54,591, 52,843 |
+| slow, 0.5 | same to edge 62 (+1.0 / +0.0 mV) | same to edge 62 (+1.0 / -0.8 mV) | 0, 0, 0 | 126,989, 51,513, 49,078 |
+| slow_hot, -0.5 | same to the end | same to the end | 0, 0, 0 | 123,487, 46,806, 43,907 |
+| slow_hot, 0 | same to edge 49 (-0.4 / +0.5 mV) | mirror image from a tie in reset (edge 3, -0.25 mV), then the same to edge 49 (-0.4 / +2.6 mV) | 0, 0, 0 | 124,732, 48,651, 46,007 |
+| slow_hot, 0.5 | same to edge 13, a tie in reset (-0.3 / -0.1 mV) | same to edge 13, a tie in reset (-0.3 / +0.2 mV) | 0, 0, 0 | 123,400, 46,555, 43,786 |
+| fast, -0.5 | same to the end | same to the end | 0, 0, 0 | 122,419, 63,203, 48,987 |
+| fast, 0 | same to the end | same to the end | 0, 0, 0 | 123,727, 64,009, 49,273 |
+| fast, 0.5 | same to the end | same to the end | 0, 0, 0 | 121,874, 62,936, 48,422 |
+
+At fast and zero input, v2 of the 0.8 ns run stayed within 1.1 mV of the 0.1 ns run's up to edge 88, and that of the 0.5 ns run within 1.4 mV. No bench changed its decisions' step control in the end, so the sign-off's decisions rest on the same 0.5 ns setting as before.
+
+The -6 dBFS sine of the `sine` bench (4096 cycles at slow, KLU, in private runs of the bench with the Johnson-counter clocking cell before its PMOS became hvt) read:
+
+| Step control | sndr_db | h2_dbc | h3_dbc | wrong_decisions |
+|---|---|---|---|---|
+| 0.5 ns, trtol 7 | 74.227 | -78.153 | -76.813 | 0 |
+| 0.8 ns, trtol 5 | 75.070 | -78.874 | -77.956 | 0 |
+
+The SNDR differs by 0.84 dB and the third harmonic by 1.14 dB, more than the 0.5 dB and 1 dB within which a new setting must agree with the present one, so the whole-modulator benches keep 0.5 ns at trtol 7. Both records decide no bit against v2, and the two runs part at near ties as the 96-cycle runs do, so the difference may be one of realisation rather than accuracy, but a second realisation of either setting was not run.
+
+The sleep bench's sequences 0 and 1 (converting, then asleep) read the same sleep current under a 5 ns limit as under 0.5 ns (private runs with the hvt clocking cell), and took about two thirds of the CPU time:
+
+| sleep_ua (uA) | typical | slow | slow_hot | fast |
+|---|---|---|---|---|
+| sequence 0, 0.5 ns | 0.005059 | 0.0002625 | 0.014148 | 0.99665 |
+| sequence 0, 5 ns | 0.005097 | 0.0002877 | 0.014154 | 0.99665 |
+| sequence 1, 0.5 ns | 0.0050443 | 0.0002775 | 0.014146 | 0.99665 |
+| sequence 1, 5 ns | 0.0050692 | 0.0002647 | 0.014165 | 0.99665 |
+
+At slow the sleep current is a quarter of a nanoampere, the charge that the nodes still return in the window, and the two limits read it within 10% of each other. The sleep bench runs 5 ns except in the wakes after a sleep, which keep 0.5 ns.
+
+The sign-off's figures with the new clocking cell, from the two-core clean-clone run below, against the landed run of e6f5f8f (the README results before this change):
+
+| Figure | Before | After | Why it moved |
+|---|---|---|---|
+| wake (slow, fast) | 1.1719, 0.8789 us | 1.1719, 0.8789 us | |
+| wake_mismatch | 1.0254 to 1.0742 us | 1.0254 to 1.0742 us | |
+| wake_late_clock | 1.3672 to 1.416 us | 1.3672 to 1.416 us | |
+| wake_after_sleep | 1.1719 to 1.2695 us | 1.1719 to 1.2695 us | |
+| sleep_current | -0.0029 to 0.9981 uA | -0.0030 to 0.9967 uA | the sequencer's hvt stages leak slightly less than seven dfrtp_1 at fast |
+| sleep_current_mismatch | 0.0027 to 0.0065 uA | 0.0029 to 0.0056 uA | settling charge in the window, now stepped at 5 ns in sequences 0 and 1 |
+| power (typical) | 1.1466 mW | 1.1454 mW | four stages switch where seven did |
+| transition_error (slow, typical) | 87.7, 26 ppm | -80.4, 30.6 ppm | see below |
+| transition_skew (slow) | 1.877 ps | 1.344 ps | the gated clock drives one inverter in place of seven clock pins |
+| swing_v1, swing_v2 (fast, -0.5) | 0.204, 0.198 V | 0.171, 0.129 V | the peaks follow the way each near tie went |
+| ones_half_mismatch | 0.75 in every sample | 0.746 to 0.75 | one bit in sample 2 |
+| powerup ones (64 bits) | 0.75 (128 bits) | 0.75 | |
+| sequencing_release (slow) | 0.83 ns | 1.32 ns | the stages' hvt PMOS and the NAND's two-high NMOS stack, against one inv_4 (1.11 ns with standard PMOS) |
+| model_sndr (slow) | 79.04 dB | 79.36 dB | the model's quantizer block deck holds the clocking cell |
+
+The transition error changed sign at slow. The clocking cell is not on the DAC1 path, but it loads the quantizer's clock, whose falling edge starts every transition. The same figure read -27.9 ppm at slow with the Johnson counter before its PMOS became hvt (private run of the bench), and +86.2 ppm for that circuit under a 1 ns step limit, so the fit's error term moves by about 115 ppm with step control alone. Its numerical spread is therefore of the order of the figure itself. It stays inside the 200 ppm of the row at every corner, but a finer check (a 0.1 ns run of the bench) was not made.
+
+`.ci/run` on a clean clone of 7318378 with an empty HOME, restricted to two cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`), ran on this session's 8-core host from 2026-12-22 23:04:13 to 2026-12-23 00:06:17 UTC (3,724 s, 62 minutes) and exited 2. 99 tests passed, `signoff/integrator1.toml` ended in SIGNOFF PASS, and in `signoff/kawa_tally.toml` all 49 specification rows passed (3,417 s in its spec check, against 4,333 s before) with the three goals, but the faults check passed 2 of 4: dac2_ninth_of_idac is the listed miss, and ota2_tail_one_finger ran past the 3-minute time-out then set for the model bench, whose run under that fault takes 176 s alone. That sign-off therefore ended in SIGNOFF FAIL, and make stopped before `signoff/crossed.toml`. For its first 9 minutes two private sine runs shared the host's other cores, and a third until 23:42. With the faulted model run finished (about 200 s in place of the 180 s cut off) and the crossed configuration (322 s on two cores before), the whole run would take about 4,050 s, 67 minutes, above the 60 minutes aimed at, which stands in `signoff/pending` as run_cost. The model bench's time-out is now 5 minutes.
+
+Summed run time per bench of the main configuration on two cores, from each run folder (command file to the end of its log), before (the clean-clone run of e6f5f8f) and after (the run above), with each bench's time-out now:
+
+| Bench | Runs | Before (s) | After (s) | Slowest run after (s) | Minutes |
+|---|---|---|---|---|---|
+| modulator | 18 | 4,803 | 3,953 | 269 | 7 |
+| wake | 14 | 820 | 660 | 70 | 2 |
+| sleep | 62 | 951 | 644 | 75 | 2 |
+| transitions | 4 | 487 | 356 | 99 | 3 |
+| powerup | 4 | 594 | 307 | 86 | 3 |
+| sequencing | 10 | 346 | 300 | 44 | 2 |
+| decimator_flow | 1 | 232 | 188 | 188 | 5 |
+| offset | 12 | under 120 | 104 | 10 | 1 |
+| model | 2, and 2 under faults | under 120 | 90 | 58 (176 under the OTA2 fault) | 5 |
+| dac1 | 4 | under 120 | 70 | 21 | 1 |
+| quantizer | 1 | under 120 | 37 | 37 | 2 |
+| integrator1_loops | 4 | under 120 | 27 | 7 | 1 |
+| integrator2_loops | 4 | under 120 | 19 | 12 | 1 |
+| noise | 4 | under 120 | 15 | 6 | 1 |
+| bias_startup | 4 | under 120 | 8 | 2 | 1 |
+| bias_loop | 4 | under 120 | 3 | 1 | 1 |
+| decimator | 1 | under 120 | under 1 | under 1 | 1 |
+| total | | 8,614 | 6,782 | | |
+
+The whole-modulator benches (modulator, wake, sleep, transitions, powerup) fell by 23% (5,920 s against 7,655 s), and the main configuration by 21%. The crossed configuration was not reached in this run, and its time-outs (quantizer and sequencing 2 minutes, dac1 2, the rest 1) come from its runs before at 1.5 times, with the sequencer's run taken as in the main configuration. Each time-out is about 1.5 times the slowest run above, rounded up to whole minutes, with patience 1, so a host more than 1.5 times slower than this one needs a larger patience.
+
+`.ci/run` on a clean clone of b1979c3 (the time-outs above) with an empty HOME, on all 8 cores of the same host with nothing else running, ran from 2026-12-23 00:13:58 to 00:35:39 UTC (1,301 s, 22 minutes) and exited 0: 99 tests passed, `signoff/integrator1.toml` SIGNOFF PASS, `signoff/kawa_tally.toml` SIGNOFF OPEN with 49 of 49 specification rows (955 s in its spec check), the three goals and 3 of 4 planted faults caught (195 s, dac2_ninth_of_idac the listed miss), and `signoff/crossed.toml` SIGNOFF PASS (90 s). Its slowest runs under eight at once were 300 s for the modulator (7 minutes allowed), 114 s for transitions, 79 s for powerup, 65 s for sleep, 45 s for wake, 191 s for the model under the OTA2 fault, 71 s for the crossed dac1 and 52 s for the crossed quantizer, each inside its time-out. The summed run time of the main configuration was 7,183 s, more than on two cores because eight runs share the memory. The README results and the datasheet figures come from this run. The two commits after it change only these notes, the design review, `signoff/pending` and the generated tables.
+
+### Earlier work: KLU and the sleep bench
+
+This section and the next two describe the configuration before the two-core work, with the seven-flip-flop sequencer.
+
 
 The table gives the CPU time of one run of each bench at typical (input 0.5 for the modulator and powerup, clock_delay 0 for the wake), from `/usr/bin/time` around `signoff sim` with --samples 0, before (the landed commit 8f1254f, in a second work tree) and after, both run side by side on this session's 8-core host on 2026-12-22 between 00:00 and 01:30 UTC. The modulator and powerup pairs were run twice, and the table gives both pairs. Offset ran two samples and is halved. The all-runs columns multiply one run by the bench's number of runs in the main configuration. The sleep bench is new: its sequences are timed one by one, and its two wake runs are timed with the 80-cycle tail they had then (now 64).
 
@@ -592,19 +709,7 @@ The benches that the landed configuration held cost 0.61 of their former CPU tim
 
 In a modulator run at typical with KLU, 41,214 accepted time points took 146,426 Newton iterations, and the matrix load was 153 s of 228 s. Of the 562 MOSFET instances evaluated at each iteration, 242 are the clocking cell's standard cells, 196 of them in the seven flip-flops of the sequencer, which keep running after reset falls.
 
-Each bench's time-out is its own minutes, about 1.5 times its slowest run on the slowest host seen (4.7 times this host's time), with patience 1 in all three configurations:
-
-| Bench | Slowest run on this host | Minutes |
-|---|---|---|
-| modulator | 315 s (fast, +0.5) | 38 |
-| powerup | 159 s at typical, plus about 10% at slow | 20 |
-| wake | 93 s with the sparse solver, plus 30% for the corners | 14 |
-| sleep | 126 s (wake after sequence 1) | 15 |
-| quantizer | 47 s (main), 69 s (crossed) | 6, 9 |
-| sequencing | about 60 s at fast (main), 96 s (crossed) | 8, 12 |
-| dac1 | 75 s (crossed slow corner) | 9 |
-| integrator1_loops | 21 s | 3 |
-| other loop benches, noise, bias_startup, offset | 2 to 11 s | 2 |
+Each bench's time-out was then about 1.5 times its slowest run on the slowest host seen (4.7 times this host's time), with patience 1 in all three configurations. The present time-outs are under Two cores.
 
 DRC, LVS and extraction of the first integrator take 18, 4 and 4 s here.
 
