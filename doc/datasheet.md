@@ -44,27 +44,27 @@ The corners of every figure below are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 
 Each figure names its source. Extracted means that the drawn first integrator is simulated as Magic extracted it (capacitance, no wire resistance) with the other blocks as schematics with junction areas and estimated wire loads. Model means the loop model, whose parameters come from block runs at the same corner. ngspice's devices are silent in a transient, so the noise figure is an estimate from .noise.
 
 <!-- figures: written by scripts/datasheet.py from a signoff run; do not edit -->
-Figures from `signoff run signoff/kawa_tally.toml` of 2026-12-22 07:45 UTC, which ended in SIGNOFF OPEN. Where a row runs several inputs or samples at a corner, the cell gives the least and the greatest. Mismatch rows run at typical.
+Figures from `signoff run signoff/kawa_tally.toml` of 2026-12-23 00:34 UTC, which ended in SIGNOFF OPEN. Where a row runs several inputs or samples at a corner, the cell gives the least and the greatest. Mismatch rows run at typical.
 
 | Figure | Unit | Limit | Source | typical | slow | slow_hot | fast |
 |---|---|---|---|---|---|---|---|
-| Model with slow-corner block parameters: SNDR of the bitstream, -6 dBFS 10 kHz sine, 80 kHz band | dB | at least 70 | model |  | 79.04 |  |  |
-| Model with slow-corner block parameters: SNDR, stretch (stretch) | dB | at least 76 | model |  | 79.04 |  |  |
+| Model with slow-corner block parameters: SNDR of the bitstream, -6 dBFS 10 kHz sine, 80 kHz band | dB | at least 70 | model |  | 79.36 |  |  |
+| Model with slow-corner block parameters: SNDR, stretch (stretch) | dB | at least 76 | model |  | 79.36 |  |  |
 | Transistors: fraction of ones at half of full scale, 256 cycles after 32 |  | at least 0.73, at most 0.77 | extracted | 0.75 |  |  |  |
 | Transistors: fraction of ones at half of full scale, 256 cycles after 32 |  | at least 0.73, at most 0.77 | extracted | 0.75 | 0.75 | 0.7461 | 0.75 |
-| Transistors with mismatch: fraction of ones at half of full scale, 256 cycles after 32 |  | at least 0.73, at most 0.77 | extracted | 0.75 |  |  |  |
+| Transistors with mismatch: fraction of ones at half of full scale, 256 cycles after 32 |  | at least 0.73, at most 0.77 | extracted | 0.7461 to 0.75 |  |  |  |
 | Transistors: enable to first valid bit (supply current within 2%, integrator common modes within 10 mV of 0.9 V) | us | at most 2 | extracted | 1.025 | 1.172 | 1.123 | 0.8789 |
 | Transistors with mismatch: enable to first valid bit, whose common-mode window depends on matching | us | at most 2 | extracted | 1.025 to 1.074 |  |  |  |
-| Transistors: first integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | V | at most 0.25 | extracted | 0.09254 to 0.1291 | 0.06571 to 0.0993 | 0.05831 to 0.09698 | 0.1077 to 0.2043 |
-| Transistors: second integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | V | at most 0.25 | extracted | 0.07721 to 0.08943 | 0.05413 to 0.06713 | 0.04383 to 0.06092 | 0.1005 to 0.1981 |
-| Transistors: active power | mW | at most 2.2 | extracted | 1.147 |  |  |  |
+| Transistors: first integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | V | at most 0.25 | extracted | 0.09094 to 0.1341 | 0.06538 to 0.1008 | 0.05959 to 0.09747 | 0.1075 to 0.1706 |
+| Transistors: second integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | V | at most 0.25 | extracted | 0.07627 to 0.09233 | 0.05396 to 0.0657 | 0.04517 to 0.06199 | 0.1023 to 0.1289 |
+| Transistors: active power | mW | at most 2.2 | extracted | 1.145 |  |  |  |
 | First integrator, extracted once drawn: phase margin of the differential loop | deg | at least 55 | extracted | 79.92 | 81.24 | 80.92 | 78.79 |
 | First integrator, extracted once drawn: phase margin of the CMFB loop | deg | at least 55 | extracted | 76.79 | 76.62 | 80.65 | 77.5 |
 | Second integrator: phase margin of the differential loop | deg | at least 55 | schematic | 64.85 | 62.16 | 68.44 | 67.3 |
 | Second integrator: phase margin of the CMFB loop | deg | at least 55 | schematic | 87.01 | 88.84 | 89.66 | 85.4 |
 | Bias generator: phase margin of the V-to-I loop | deg | at least 55 | extracted | 63.32 | 63.98 | 67.32 | 62.15 |
 | Bias generator: start-up from a supply ramp, to reference current within 2% of final | us | at most 2 | schematic | 0.4381 | 0.6022 | 0.5597 | 0.3398 |
-| Schematic quantizer with wire loads, 10 mV overdrive: rising clock edge to valid decision at the retiming latch | ns | at most 5 | schematic |  | 0.9568 |  |  |
+| Schematic quantizer with wire loads, 10 mV overdrive: rising clock edge to valid decision at the retiming latch | ns | at most 5 | schematic |  | 0.9431 |  |  |
 | Estimate from .noise: first integrator with DAC1, input-referred, 20 Hz to 80 kHz | uVrms | at most 60 | extracted | 39.85 | 37.03 | 46.22 | 41.08 |
 | Transistors with mismatch: untrimmed input offset, sigma (stretch) | mV | at most 3 | extracted |  |  |  |  |
 | Transistors: fraction of ones at -0.5 of full scale (stretch) |  | none | extracted | 0.25 |  |  |  |
@@ -88,33 +88,33 @@ Figures from `signoff run signoff/kawa_tally.toml` of 2026-12-22 07:45 UTC, whic
 | Clocking cell: gated clock edges from the second bgood rising to reset falling, enable dropped after four counted edges |  | at least 7, at most 8 | schematic | 7 | 7 | 7 | 7 |
 | Clocking cell: gated clock edges from bgood rising to reset falling after a supply ramp, flip-flops forced to release reset |  | at least 7, at most 8 | schematic | 7 | 7 | 7 | 7 |
 | Clocking cell: gated clock edges from bgood rising to reset falling after a supply ramp, flip-flops forced to the cleared state |  | at least 7, at most 8 | schematic | 7 | 7 | 7 | 7 |
-| Clocking cell: lowest reset level from 1.2 V of a supply ramp until bgood rises, fraction of the supply, enable tied high |  | at least 0.9 | schematic | 0.9983 | 0.9969 | 0.9983 | 0.9987 |
-| Clocking cell, 200 fF on reset: releasing clock edge to reset falling | ns | at most 5 | schematic | 0.5186 | 0.8263 | 0.8208 | 0.3991 |
+| Clocking cell: lowest reset level from 1.2 V of a supply ramp until bgood rises, fraction of the supply, enable tied high |  | at least 0.9 | schematic | 0.9983 | 0.9969 | 0.9985 | 0.9978 |
+| Clocking cell, 200 fF on reset: releasing clock edge to reset falling | ns | at most 5 | schematic | 0.8205 | 1.321 | 1.309 | 0.6292 |
 | Clocking cell with mismatch: gated clock edges from bgood rising to reset falling |  | at least 7, at most 8 | schematic | 7 |  |  |  |
 | Clocking cell with mismatch: gated clock edges to reset falling, bgood 0.5 ns before a rising edge |  | at least 7, at most 8 | schematic | 7 |  |  |  |
-| Clocking cell with mismatch: lowest reset level from 1.2 V of a supply ramp until bgood rises, fraction of the supply |  | at least 0.9 | schematic | 0.9983 to 0.9984 |  |  |  |
+| Clocking cell with mismatch: lowest reset level from 1.2 V of a supply ramp until bgood rises, fraction of the supply |  | at least 0.9 | schematic | 0.9982 to 0.9983 |  |  |  |
 | Transistors: decisions against the sign of v2 beyond the quantizer's offset, 256 cycles after 32 |  | at most 0 | extracted | 0 | 0 | 0 | 0 |
 | Transistors with mismatch: decisions against the sign of v2 beyond the quantizer's offset, 256 cycles after 32 |  | at most 0 | extracted | 0 |  |  |  |
-| Transistors: DAC1 charge left by each bit transition whatever its direction, against one cycle of full-scale charge | ppm | at least -200, at most 200 | extracted | 26.27 | 87.7 | 57.09 | -18.96 |
-| Transistors: falling clock edge to the crossing of bit and bit_b, rising bits less falling bits | ps | at least -10, at most 10 | extracted | 1.231 | 1.451 | 1.877 | 1 |
-| Transistors: fraction of ones at half of full scale after a supply ramp with enable high, sequencer powered up released, 128 cycles after 32 |  | at least 0.73, at most 0.77 | extracted | 0.75 | 0.75 |  |  |
-| Transistors: fraction of ones at half of full scale after a supply ramp with enable high, sequencer powered up cleared, 128 cycles after 32 |  | at least 0.73, at most 0.77 | extracted | 0.75 | 0.75 |  |  |
-| Transistors: decisions against the sign of v2 after a supply ramp, 128 cycles after 32 |  | at most 0 | extracted | 0 | 0 |  |  |
+| Transistors: DAC1 charge left by each bit transition whatever its direction, against one cycle of full-scale charge | ppm | at least -200, at most 200 | extracted | 30.62 | -80.43 | 39.87 | -18.35 |
+| Transistors: falling clock edge to the crossing of bit and bit_b, rising bits less falling bits | ps | at least -10, at most 10 | extracted | 1.148 | 1.344 | 1.329 | 0.9346 |
+| Transistors: fraction of ones at half of full scale after a supply ramp with enable high, sequencer powered up released, 64 cycles after 32 |  | at least 0.73, at most 0.77 | extracted | 0.75 | 0.75 |  |  |
+| Transistors: fraction of ones at half of full scale after a supply ramp with enable high, sequencer powered up cleared, 64 cycles after 32 |  | at least 0.73, at most 0.77 | extracted | 0.75 | 0.75 |  |  |
+| Transistors: decisions against the sign of v2 after a supply ramp, 64 cycles after 32 |  | at most 0 | extracted | 0 | 0 |  |  |
 | Transistors: enable to first valid bit, clock stopped before enable and running again from 1 us after it | us | at most 2 | extracted | 1.367 | 1.416 | 1.416 | 1.367 |
-| Transistors: supply current in sleep, entered with the clock stopped low or high, from the intended start or with the bias loops latched on, or at power-up with the clock high and its gate open or closed | uA | at least -0.1, at most 2 | extracted | 0.003105 to 0.005252 | -0.002862 to 0.0004408 | 0.01104 to 0.01487 | 0.9965 to 0.9981 |
-| Transistors with mismatch: supply current in sleep, every way of entering it | uA | at least -0.1, at most 2 | extracted | 0.002743 to 0.006504 |  |  |  |
+| Transistors: supply current in sleep, entered with the clock stopped low or high, from the intended start or with the bias loops latched on, or at power-up with the clock high and its gate open or closed | uA | at least -0.1, at most 2 | extracted | 0.00297 to 0.005117 | -0.002954 to 0.0003481 | 0.01097 to 0.01479 | 0.995 to 0.9966 |
+| Transistors with mismatch: supply current in sleep, every way of entering it | uA | at least -0.1, at most 2 | extracted | 0.002868 to 0.005611 |  |  |  |
 | Transistors: enable to first valid bit after a sleep entered with the clock stopped high, or started with the bias loops latched on | us | at most 2 | extracted |  | 1.172 to 1.27 |  |  |
 
 Sleep current per way of entering sleep (uA, extracted first integrator):
 
 | Sequence | typical | slow | slow_hot | fast |
 |---|---|---|---|---|
-| 0: converting, clock stopped low, then enable low | 0.005129 | 0.00025 | 0.01415 | 0.9981 |
-| 1: converting, clock stopped high, then enable low | 0.005116 | 0.0002625 | 0.01415 | 0.9981 |
-| 2: asleep from the intended start | 0.005252 | 0.0004408 | 0.01487 | 0.9978 |
-| 3: asleep from every bias loop latched on | 0.003105 | -0.002862 | 0.01104 | 0.9965 |
-| 4: supply ramp, enable low, clock high, gate latch open | 0.004754 | -0.0004819 | 0.01315 | 0.9976 |
-| 5: supply ramp, enable low, clock high, gate latch closed | 0.004742 | -0.0004928 | 0.01314 | 0.9976 |
+| 0: converting, clock stopped low, then enable low | 0.005097 | 0.000272 | 0.01415 | 0.9966 |
+| 1: converting, clock stopped high, then enable low | 0.005069 | 0.0002646 | 0.01417 | 0.9966 |
+| 2: asleep from the intended start | 0.005117 | 0.0003481 | 0.01479 | 0.9963 |
+| 3: asleep from every bias loop latched on | 0.00297 | -0.002954 | 0.01097 | 0.995 |
+| 4: supply ramp, enable low, clock high, gate latch open | 0.004713 | -0.0005048 | 0.01319 | 0.9962 |
+| 5: supply ramp, enable low, clock high, gate latch closed | 0.004701 | -0.0005158 | 0.01318 | 0.9961 |
 <!-- end of figures -->
 
 ## Accuracy
