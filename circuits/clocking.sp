@@ -79,7 +79,7 @@ XMd4_n3 d4 q3_b d4x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMd4_n4 d4x q4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * drive the integrator reset switches: high unless the counter rests at 0001
-* Sized like an inv_4 for the 200 fF of switch gates in both integrators.
+* Each device is as wide as an inv_4's, for the 200 fF of switch gates in both integrators.
 XMreset_p3 reset q3_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMreset_p4 reset q4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMreset_n3 reset q3_b resetx vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
