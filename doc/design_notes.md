@@ -645,7 +645,7 @@ The sign-off's figures with the new clocking cell, from the two-core clean-clone
 
 The transition error changed sign at slow. The clocking cell is not on the DAC1 path, but it loads the quantizer's clock, whose falling edge starts every transition. The same figure read -27.9 ppm at slow with the Johnson counter before its PMOS became hvt (private run of the bench), and +86.2 ppm for that circuit under a 1 ns step limit, so the fit's error term moves by about 115 ppm with step control alone. Its numerical spread is therefore of the order of the figure itself. It stays inside the 200 ppm of the row at every corner, but a finer check (a 0.1 ns run of the bench) was not made.
 
-`.ci/run` on a clean clone of 7318378 with an empty HOME, restricted to two cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`), ran on this session's 8-core host from 2026-12-22 23:04:13 to 2026-12-23 00:06:17 UTC (3,724 s, 62 minutes) and exited 2. 99 tests passed, `signoff/integrator1.toml` ended in SIGNOFF PASS, and in `signoff/kawa_tally.toml` all 49 specification rows passed (3,417 s in its spec check, against 4,333 s before) with the three goals, but the faults check passed 2 of 4: dac2_ninth_of_idac is the listed miss, and ota2_tail_one_finger ran past the 3-minute time-out then set for the model bench, whose run under that fault takes 176 s alone. That sign-off therefore ended in SIGNOFF FAIL, and make stopped before `signoff/crossed.toml`. For its first 9 minutes two private sine runs shared the host's other cores, and a third until 23:42. With the faulted model run finished (about 200 s in place of the 180 s cut off) and the crossed configuration (322 s on two cores before), the whole run would take about 4,050 s, 67 minutes, above the 60 minutes aimed at, which stands in `signoff/pending` as run_cost. The model bench's time-out is now 5 minutes.
+`.ci/run` on a clean clone of 7318378 with an empty HOME, restricted to two cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`), ran on this session's 8-core host from 2026-12-22 23:04:13 to 2026-12-23 00:06:17 UTC (3,724 s, 62 minutes) and exited 2. 99 tests passed, `signoff/integrator1.toml` ended in SIGNOFF PASS, and in `signoff/kawa_tally.toml` all 49 specification rows passed (3,417 s in its spec check, against 4,333 s before) with the three goals, but the faults check passed 2 of 4: dac2_ninth_of_idac is the listed miss, and ota2_tail_one_finger ran past the 3-minute time-out then set for the model bench, whose run under that fault takes 176 s alone. That sign-off therefore ended in SIGNOFF FAIL, and make stopped before `signoff/crossed.toml`. For its first 9 minutes two private sine runs shared the host's other cores, and a third until 23:42. `signoff run signoff/crossed.toml` alone on a clean clone of 0a85122, restricted to two cores, then took 306 s (2026-12-23 00:46:48 to 00:51:54 UTC; two of its bias_loop runs were stopped by hand, so its verdict is no result). With the faulted model run finished (about 200 s in place of the 180 s cut off) and those 306 s, the whole run would take about 4,050 s, 67 minutes, above the 60 minutes aimed at, which stands in `signoff/pending` as run_cost. The model bench's time-out is now 5 minutes.
 
 Summed run time per bench of the main configuration on two cores, from each run folder (command file to the end of its log), before (the clean-clone run of e6f5f8f) and after (the run above), with each bench's time-out now:
 
