@@ -672,7 +672,7 @@ Summed run time per bench of the main configuration on two cores, from each run 
 
 The whole-modulator benches (modulator, wake, sleep, transitions, powerup) fell by 23% (5,920 s against 7,655 s), and the main configuration by 21%. The crossed configuration was not reached in this run. Run alone on two cores (below), its slowest runs were 59 s for dac1, 39 s for the quantizer, 36 s for sequencing and 18 s for integrator1_loops, and its time-outs are 2 minutes for those three and 1 for the rest. Each time-out is about 1.5 times the slowest run above, rounded up to whole minutes, with patience 1, so a host more than 1.5 times slower than this one needs a larger patience.
 
-`.ci/run` on a clean clone of b1979c3 (the time-outs above) with an empty HOME, on all 8 cores of the same host with nothing else running, ran from 2026-12-23 00:13:58 to 00:35:39 UTC (1,301 s, 22 minutes) and exited 0: 99 tests passed, `signoff/integrator1.toml` SIGNOFF PASS, `signoff/kawa_tally.toml` SIGNOFF OPEN with 49 of 49 specification rows (955 s in its spec check), the three goals and 3 of 4 planted faults caught (195 s, dac2_ninth_of_idac the listed miss), and `signoff/crossed.toml` SIGNOFF PASS (90 s). Its slowest runs under eight at once were 300 s for the modulator (7 minutes allowed), 114 s for transitions, 79 s for powerup, 65 s for sleep, 45 s for wake, 191 s for the model under the OTA2 fault, 71 s for the crossed dac1 and 52 s for the crossed quantizer, each inside its time-out. The summed run time of the main configuration was 7,183 s, more than on two cores because eight runs share the memory. The README results and the datasheet figures come from this run. The commits after it change only these notes, the design review, `signoff/pending`, the generated tables and one comment in the clocking cell.
+`.ci/run` on a clean clone of b1979c3 (the time-outs above) with an empty HOME, on all 8 cores of the same host with nothing else running, ran from 2026-12-23 00:13:58 to 00:35:39 UTC (1,301 s, 22 minutes) and exited 0: 99 tests passed, `signoff/integrator1.toml` SIGNOFF PASS, `signoff/kawa_tally.toml` SIGNOFF OPEN with 49 of 49 specification rows (955 s in its spec check), the three goals and 3 of 4 planted faults caught (195 s, dac2_ninth_of_idac the listed miss), and `signoff/crossed.toml` SIGNOFF PASS (90 s). Its slowest runs under eight at once were 300 s for the modulator (7 minutes allowed), 114 s for transitions, 79 s for powerup, 65 s for sleep, 45 s for wake, 191 s for the model under the OTA2 fault, 71 s for the crossed dac1 and 52 s for the crossed quantizer, each inside its time-out. The summed run time of the main configuration was 7,183 s, more than on two cores because eight runs share the memory. The README results and the datasheet figures come from this run. The commits after it change only these notes, the design review, `signoff/pending`, the generated tables and one comment in the clocking cell. A second clean-clone run on 8 cores, of cff4eb6 (the last of those commits), ran from 2026-12-23 00:54:17 to 01:15:07 UTC (1,250 s, 21 minutes) and exited 0 with the same verdicts and counts: 99 tests, integrator1 SIGNOFF PASS, kawa_tally SIGNOFF OPEN with 49 of 49 rows (904 s) and 3 of 4 faults (199 s), crossed SIGNOFF PASS (100 s). No 2-core run of those commits was made.
 
 ### Earlier work: KLU and the sleep bench
 
