@@ -9,11 +9,14 @@ module decimator_tb;
   localparam int RATIO = 128;
   localparam int SPAN = 3 * (RATIO - 1) + 1;
   localparam int WAKE_CYCLES = 41;
+  localparam int SETTLE = WAKE_CYCLES + SPAN + 2;
   localparam int LATENCY = 3;
   localparam int WORDS = 7;
   localparam int CYCLES = WORDS * RATIO + 8;
   localparam int MAX_BITS = 4096;
   localparam int SHOWN = 20;
+  localparam int POWER_UP_RELEASE = 40;
+  localparam int FIRST_CHECKED_EDGE = 4;
 
   // Pattern codes
   localparam int ONES = 0;
@@ -24,6 +27,7 @@ module decimator_tb;
 
   logic        clk = 1'b0;
   logic        enable;
+  logic        ready = 1'b0;
   logic        bitstream = 1'b0;
   logic [21:0] word;
   logic        strobe;
@@ -39,6 +43,8 @@ module decimator_tb;
   bit          clock_running = 1'b0;
   int          edge_count = 0;
   int          sync_edge = 0;
+  int          first_checked_edge = 0;
+  int          wake_id = 0;
   bit          converting = 1'b0;
   int          pattern = ONES;
   bit [31:0]   lfsr = 32'h1;
@@ -47,11 +53,13 @@ module decimator_tb;
   bit          modulator_bits [MAX_BITS];
   int          modulator_length = 0;
   int          first_valid_word;
-  int          first_valid_cycle = -1;
+  bit          valid_seen = 1'b0;
+  int          first_valid_cycle = 0;
   string       words_seen = "";
   int          expected_index = -1;
   longint      expected_word = 0;
   string       case_name = "";
+  string       start;
 
   // Clock, stopped at the level it holds when clock_running falls
   always begin
@@ -142,8 +150,10 @@ module decimator_tb;
     end
     word_expected = expected_word;
 
-    if (valid && first_valid_cycle < 0)
+    if (valid && !valid_seen) begin
+      valid_seen = 1'b1;
       first_valid_cycle = n;
+    end
     if (strobe)
       words_seen = {words_seen, $sformatf(" %0d", word)};
 
@@ -166,7 +176,7 @@ module decimator_tb;
   endtask
 
   always @(negedge clk)
-    if (converting)
+    if (converting && edge_count >= first_checked_edge)
       check_cycle(edge_count - sync_edge);
 
   // Check that the outputs are cleared while enable is low
@@ -179,15 +189,40 @@ module decimator_tb;
     end
   endtask
 
-  // Raise enable now
-  task automatic start_conversion();
+  // Modulator release: ready rises phase of a period after the rising edge that ends
+  // release_edges of wake, unless enable has fallen since, and falls 2 ns after enable
+  task automatic release_after(input int release_edges, input real phase);
+    int id;
+    int edge_number;
+    id = wake_id;
+    edge_number = edge_count + release_edges;
+    fork
+      begin
+        wait (edge_count == edge_number);
+        #(phase * PERIOD);
+        if (enable === 1'b1 && wake_id == id)
+          ready = 1'b1;
+      end
+    join_none
+  endtask
+
+  always @(negedge enable)
+    ready <= #2 1'b0;
+
+  // Raise enable now, and the release release_edges rising edges later
+  task automatic start_conversion(input int release_edges, input real phase);
     for (int k = 1; k <= MAX_BITS; k++)
       bits[k] = 1'b0;
-    first_valid_cycle = -1;
+    valid_seen = 1'b0;
     words_seen = "";
     expected_index = -1;
+    wake_id++;
     enable = 1'b1;
-    sync_edge = edge_count + 2;
+    if (release_edges == 0)
+      ready = 1'b1;
+    else
+      release_after(release_edges, phase);
+    sync_edge = edge_count + release_edges + 2;
     converting = 1'b1;
   endtask
 
@@ -195,7 +230,7 @@ module decimator_tb;
   task automatic raise_enable(input real phase);
     @(posedge clk);
     #(phase * PERIOD);
-    start_conversion();
+    start_conversion(0, phase);
   endtask
 
   // Lower enable and check that the outputs clear without a clock edge
@@ -210,8 +245,12 @@ module decimator_tb;
   task automatic finish_conversion();
     wait (edge_count - sync_edge >= CYCLES);
     @(negedge clk);
-    $display("  %0d cycles checked, valid rose in cycle %0d (expected %0d), words%s", CYCLES,
-             first_valid_cycle, first_valid_word * RATIO, words_seen);
+    if (valid_seen)
+      $display("  %0d cycles checked, valid rose in cycle %0d (expected %0d), words%s", CYCLES,
+               first_valid_cycle, first_valid_word * RATIO, words_seen);
+    else
+      $display("  %0d cycles checked, valid never rose (expected in cycle %0d), words%s", CYCLES,
+               first_valid_word * RATIO, words_seen);
   endtask
 
   // One conversion with the clock running
@@ -254,7 +293,7 @@ module decimator_tb;
 
     // Wake with the clock still stopped, then restart it
     lfsr = 32'h5A5A1234;
-    start_conversion();
+    start_conversion(0, 0.0);
     #(restart_delay);
     check_asleep("after enable rose with the clock stopped");
     clock_running = 1'b1;
@@ -276,10 +315,61 @@ module decimator_tb;
     #(0.3 * PERIOD);
     lower_enable();
     #4;
-    start_conversion();
+    start_conversion(0, 0.0);
     finish_conversion();
     lower_enable();
     repeat (5) @(negedge clk);
+  endtask
+
+  // Power-up with enable already high and the clock running from the start
+  // The modulator is released POWER_UP_RELEASE edges later. With forced set, the registers power up
+  // in a state that silicon can take: synchroniser released, wake count at its end, valid set and
+  // the filter not cleared. Outputs are checked from the fourth rising edge on.
+  task automatic enable_high_start(input string name, input bit forced);
+    case_name = name;
+    pattern = RANDOM;
+    lfsr = 32'h6D2B79F5;
+    first_checked_edge = FIRST_CHECKED_EDGE;
+    $display("case %s: enable high from time zero, registers %0s, modulator released after edge %0d",
+             name, forced ? "forced to the released state" : "unknown", POWER_UP_RELEASE);
+
+    // Power up the registers
+    if (forced) begin
+      force dut.sync = 2'b11;
+      force dut.phase = 7'd100;
+      force dut.wake_count = 9'(SETTLE);
+      force dut.integ1 = 22'h01F3A5;
+      force dut.integ2 = 22'h2C4E17;
+      force dut.integ3 = 22'h159B62;
+      force dut.delay1 = 22'h0D1E2F;
+      force dut.delay2 = 22'h33A0C4;
+      force dut.delay3 = 22'h087F19;
+      force dut.word = 22'h1A2B3C;
+      force dut.strobe = 1'b0;
+      force dut.valid = 1'b1;
+      #1;
+      release dut.sync;
+      release dut.phase;
+      release dut.wake_count;
+      release dut.integ1;
+      release dut.integ2;
+      release dut.integ3;
+      release dut.delay1;
+      release dut.delay2;
+      release dut.delay3;
+      release dut.word;
+      release dut.strobe;
+      release dut.valid;
+    end
+
+    // Convert from the release, then sleep
+    start_conversion(POWER_UP_RELEASE, 0.025);
+    clock_running = 1'b1;
+    finish_conversion();
+    first_checked_edge = 0;
+    lower_enable();
+    repeat (5) @(negedge clk);
+    check_asleep("5 cycles after enable fell");
   endtask
 
   // Modulator bits from the file named by +bits=, one a line after // comments
@@ -341,6 +431,19 @@ module decimator_tb;
       first_valid_word++;
     $display("first valid word expected: %0d, at cycle %0d after the synchronised edge",
              first_valid_word, first_valid_word * RATIO);
+
+    // Power-up with enable already high, in its own run
+    if (!$value$plusargs("start=%s", start))
+      start = "enable_low";
+    if (start == "enable_high" || start == "enable_high_released") begin
+      enable = 1'b1;
+      enable_high_start(start, start == "enable_high_released");
+      $display("failures = %0d", failures);
+      $display("unknown_outputs = %0d", unknown_outputs);
+      $finish(0);
+    end
+    if (start != "enable_low")
+      $fatal(1, "unknown +start=%s", start);
 
     load_modulator_bits();
 
