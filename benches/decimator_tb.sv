@@ -15,6 +15,7 @@ module decimator_tb;
   localparam int CYCLES = WORDS * RATIO + 8;
   localparam int MAX_BITS = 4096;
   localparam int SHOWN = 20;
+  localparam int WAKE_EDGES = 16;
   localparam int POWER_UP_RELEASE = 40;
   localparam int FIRST_CHECKED_EDGE = 4;
 
@@ -27,13 +28,13 @@ module decimator_tb;
 
   logic        clk = 1'b0;
   logic        enable;
-  logic        ready = 1'b0;
+  logic        ready;
   logic        bitstream = 1'b0;
   logic [21:0] word;
   logic        strobe;
   logic        valid;
 
-  decimator dut (.clk, .enable, .bitstream, .word, .strobe, .valid);
+  decimator dut (.clk, .enable, .ready, .bitstream, .word, .strobe, .valid);
 
   // Figures. unknown_outputs counts sampled cycles, and sleep checks, in
   // which any of word, strobe and valid holds an X or a Z.
@@ -44,7 +45,8 @@ module decimator_tb;
   int          edge_count = 0;
   int          sync_edge = 0;
   int          first_checked_edge = 0;
-  int          wake_id = 0;
+  int          release_edge = -1;
+  real         release_phase = 0.0;
   bit          converting = 1'b0;
   int          pattern = ONES;
   bit [31:0]   lfsr = 32'h1;
@@ -69,8 +71,16 @@ module decimator_tb;
       clk = ~clk;
   end
 
-  always @(posedge clk)
+  // Modulator release: ready rises release_phase of a period after rising edge release_edge
+  // while enable is high, and falls 2 ns after enable falls
+  always @(posedge clk) begin
     edge_count++;
+    if (edge_count == release_edge && enable === 1'b1)
+      ready <= #(release_phase * PERIOD) 1'b1;
+  end
+
+  always @(negedge enable)
+    ready <= #2 1'b0;
 
   // Icarus 13 returns 1 from $isunknown inside an automatic task that has
   // arguments or locals, so unknown levels are found by a reduction XOR.
@@ -189,26 +199,6 @@ module decimator_tb;
     end
   endtask
 
-  // Modulator release: ready rises phase of a period after the rising edge that ends
-  // release_edges of wake, unless enable has fallen since, and falls 2 ns after enable
-  task automatic release_after(input int release_edges, input real phase);
-    int id;
-    int edge_number;
-    id = wake_id;
-    edge_number = edge_count + release_edges;
-    fork
-      begin
-        wait (edge_count == edge_number);
-        #(phase * PERIOD);
-        if (enable === 1'b1 && wake_id == id)
-          ready = 1'b1;
-      end
-    join_none
-  endtask
-
-  always @(negedge enable)
-    ready <= #2 1'b0;
-
   // Raise enable now, and the release release_edges rising edges later
   task automatic start_conversion(input int release_edges, input real phase);
     for (int k = 1; k <= MAX_BITS; k++)
@@ -216,13 +206,10 @@ module decimator_tb;
     valid_seen = 1'b0;
     words_seen = "";
     expected_index = -1;
-    wake_id++;
     enable = 1'b1;
-    if (release_edges == 0)
-      ready = 1'b1;
-    else
-      release_after(release_edges, phase);
-    sync_edge = edge_count + release_edges + 2;
+    release_edge = edge_count + release_edges;
+    release_phase = phase;
+    sync_edge = release_edge + 2;
     converting = 1'b1;
   endtask
 
@@ -230,12 +217,13 @@ module decimator_tb;
   task automatic raise_enable(input real phase);
     @(posedge clk);
     #(phase * PERIOD);
-    start_conversion(0, phase);
+    start_conversion(WAKE_EDGES, phase);
   endtask
 
   // Lower enable and check that the outputs clear without a clock edge
   task automatic lower_enable();
     converting = 1'b0;
+    release_edge = -1;
     enable = 1'b0;
     #1;
     check_asleep("1 ns after enable fell");
@@ -258,7 +246,8 @@ module decimator_tb;
     case_name = name;
     pattern = kind;
     lfsr = seed;
-    $display("case %s: enable raised %.2f of a period after a rising edge", name, phase);
+    $display("case %s: enable raised %.2f of a period after a rising edge, ready %0d edges later",
+             name, phase, WAKE_EDGES);
     raise_enable(phase);
     finish_conversion();
     lower_enable();
@@ -293,7 +282,7 @@ module decimator_tb;
 
     // Wake with the clock still stopped, then restart it
     lfsr = 32'h5A5A1234;
-    start_conversion(0, 0.0);
+    start_conversion(WAKE_EDGES, 0.4);
     #(restart_delay);
     check_asleep("after enable rose with the clock stopped");
     clock_running = 1'b1;
@@ -315,16 +304,17 @@ module decimator_tb;
     #(0.3 * PERIOD);
     lower_enable();
     #4;
-    start_conversion(0, 0.0);
+    start_conversion(WAKE_EDGES, 0.2);
     finish_conversion();
     lower_enable();
     repeat (5) @(negedge clk);
   endtask
 
   // Power-up with enable already high and the clock running from the start
-  // The modulator is released POWER_UP_RELEASE edges later. With forced set, the registers power up
-  // in a state that silicon can take: synchroniser released, wake count at its end, valid set and
-  // the filter not cleared. Outputs are checked from the fourth rising edge on.
+  // ready is unknown for the first nanoseconds, low after them, and rises when the modulator is
+  // released POWER_UP_RELEASE edges later. With forced set, the registers power up in a state that
+  // silicon can take: synchroniser released, wake count at its end, valid set and the filter not
+  // cleared. Outputs are checked from the fourth rising edge on.
   task automatic enable_high_start(input string name, input bit forced);
     case_name = name;
     pattern = RANDOM;
@@ -361,6 +351,10 @@ module decimator_tb;
       release dut.strobe;
       release dut.valid;
     end
+
+    // Hold the modulator in reset, with ready low, once the supply is up
+    #1;
+    ready = 1'b0;
 
     // Convert from the release, then sleep
     start_conversion(POWER_UP_RELEASE, 0.025);
@@ -452,6 +446,7 @@ module decimator_tb;
     $display("case power_up: enable low with the clock stopped, then running");
     #5;
     enable = 1'b0;
+    ready = 1'b0;
     #1;
     check_asleep("1 ns after enable went low at power-up");
     #100;

@@ -48,10 +48,11 @@ ven enable_src 0 pwl(0 0 {enable_time} 0 {enable_time+enable_rise} {vdd}
 ren enable_src enable 50
 
 * Device under test
-xmod inp inn vref clk enable bit vdd 0 modulator
+xmod inp inn vref clk enable bit ready vdd 0 modulator
 
 * Mark a mismatch run in the raw file, for the dead band of the decision check
 vmismatch mismatch 0 {MC_MM_SWITCH}
 
-* Next stage on bit
+* Next stage on bit and on ready
 xload bit 0 0 vddl vddl bit_load sky130_fd_sc_hd__inv_1
+xload_ready ready 0 0 vddl vddl ready_load sky130_fd_sc_hd__inv_1

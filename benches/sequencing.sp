@@ -24,7 +24,7 @@ Vgood_wake good_wake_src 0 PWL(0 0 {tedge+3.25*tclk} 0 {tedge+3.25*tclk+1n} {vdd
 Rclk_wake clk_src clk_in_wake 50
 Ren_wake enable_wake_src enable_wake 1k
 Rgood_wake good_wake_src bgood_wake 1k
-Xwake clk_in_wake enable_wake bgood_wake clk_wake reset_wake vdd 0 clocking
+Xwake clk_in_wake enable_wake bgood_wake clk_wake reset_wake ready_wake vdd 0 clocking
 
 * bgood just before edge 3, then just after edge 15
 Ven_phase enable_phase_src 0 PWL(0 0 {tedge+1.25*tclk} 0 {tedge+1.25*tclk+1n} {vdd}
@@ -34,7 +34,7 @@ Vgood_phase good_phase_src 0 PWL(0 0 {tedge+3*tclk-0.5n} 0 {tedge+3*tclk+0.5n} {
 Rclk_phase clk_src clk_in_phase 50
 Ren_phase enable_phase_src enable_phase 1k
 Rgood_phase good_phase_src bgood_phase 1k
-Xphase clk_in_phase enable_phase bgood_phase clk_phase reset_phase vdd 0 clocking
+Xphase clk_in_phase enable_phase bgood_phase clk_phase reset_phase ready_phase vdd 0 clocking
 
 * clock held low until 1 us after bgood
 Ven_late enable_late_src 0 PWL(0 0 {tedge+1.25*tclk} 0 {tedge+1.25*tclk+1n} {vdd})
@@ -42,7 +42,7 @@ Vgood_late good_late_src 0 PWL(0 0 {tedge+3.25*tclk} 0 {tedge+3.25*tclk+1n} {vdd
 Rclk_late clk_late_src clk_in_late 50
 Ren_late enable_late_src enable_late 1k
 Rgood_late good_late_src bgood_late 1k
-Xlate clk_in_late enable_late bgood_late clk_late reset_late vdd 0 clocking
+Xlate clk_in_late enable_late bgood_late clk_late reset_late ready_late vdd 0 clocking
 
 * power-up with enable tied high and bgood low until 350 ns after the ramp
 * One sequencer starts in the state that releases reset at once, the other in the cleared state.
@@ -50,11 +50,11 @@ Vgood_power good_power_src 0 PWL(0 0 {tedge+17.25*tclk} 0 {tedge+17.25*tclk+1n} 
 Rclk_set clk_power_src clk_in_set 50
 Ren_set vdd_power enable_set 1k
 Rgood_set good_power_src bgood_set 1k
-Xset clk_in_set enable_set bgood_set clk_set reset_set vdd_power 0 clocking
+Xset clk_in_set enable_set bgood_set clk_set reset_set ready_set vdd_power 0 clocking
 Rclk_clear clk_power_src clk_in_clear 50
 Ren_clear vdd_power enable_clear 1k
 Rgood_clear good_power_src bgood_clear 1k
-Xclear clk_in_clear enable_clear bgood_clear clk_clear reset_clear vdd_power 0 clocking
+Xclear clk_in_clear enable_clear bgood_clear clk_clear reset_clear ready_clear vdd_power 0 clocking
 
 * load each gated clock like the quantizer and each reset like both integrators' switches
 Xload_wake clk_wake 0 0 vdd vdd load_wake sky130_fd_sc_hd__inv_4
@@ -73,9 +73,16 @@ Creset_late reset_late 0 200f
 Creset_set reset_set 0 200f
 Creset_clear reset_clear 0 200f
 
+* load ready like the decimator's input
+Xready_wake ready_wake 0 0 vdd vdd ready_load_wake sky130_fd_sc_hd__inv_1
+Xready_set ready_set 0 0 vdd_power vdd_power ready_load_set sky130_fd_sc_hd__inv_1
+Xready_clear ready_clear 0 0 vdd_power vdd_power ready_load_clear sky130_fd_sc_hd__inv_1
+
 * follow reset as a fraction of the ramping supply
 Blevel_set level_set 0 V = v(reset_set)/max(v(vdd_power), 0.1)
 Blevel_clear level_clear 0 V = v(reset_clear)/max(v(vdd_power), 0.1)
+Bready_level_set ready_level_set 0 V = v(ready_set)/max(v(vdd_power), 0.1)
+Bready_level_clear ready_level_clear 0 V = v(ready_clear)/max(v(vdd_power), 0.1)
 
 * force the power-up state of every sequencer stage
 * Each stage holds its data on m and q, with mb and s their complements. An imbalance of 0.3 V at 0 V
@@ -94,6 +101,7 @@ Blevel_clear level_clear 0 V = v(reset_clear)/max(v(vdd_power), 0.1)
 .save v(clk_wake) v(clk_phase) v(clk_late) v(clk_set) v(clk_clear)
 + v(bgood_wake) v(bgood_phase) v(bgood_late) v(bgood_set) v(bgood_clear)
 + v(reset_wake) v(reset_phase) v(reset_late) v(reset_set) v(reset_clear) v(level_set) v(level_clear)
++ v(ready_wake) v(ready_level_set) v(ready_level_clear)
 .tran 5n {tedge+31*tclk} uic
 
 * count gated edges from bgood to reset falling
@@ -139,5 +147,13 @@ Blevel_clear level_clear 0 V = v(reset_clear)/max(v(vdd_power), 0.1)
 .meas tran level_set_min min v(level_set) from={1.2/vdd*tramp} to={tedge+17.25*tclk}
 .meas tran level_clear_min min v(level_clear) from={1.2/vdd*tramp} to={tedge+17.25*tclk}
 .meas tran powerup_reset_min param='min(level_set_min,level_clear_min)'
+
+* hold ready low over the same window, and raise it after reset falls
+.meas tran ready_set_max max v(ready_level_set) from={1.2/vdd*tramp} to={tedge+17.25*tclk}
+.meas tran ready_clear_max max v(ready_level_clear) from={1.2/vdd*tramp} to={tedge+17.25*tclk}
+.meas tran powerup_ready_max param='max(ready_set_max,ready_clear_max)'
+* Look from bgood on, because ready can pass half the supply while vdd ramps in its first 5 ns
+.meas tran rise_ready_wake when v(ready_wake)={vdd/2} rise=1 td={tedge+3.25*tclk}
+.meas tran ready_lag_ns param='1e9*(rise_ready_wake-fall_wake)'
 
 .end

@@ -17,7 +17,7 @@ Ren enable_src enable 50
 Vref vref_src 0 0.5
 Rref vref_src vref 1k
 Xbias vref enable vcm ib1 ibd1 ib2 ibd2 ibq bgate bgate bgood vdd 0 bias
-Xclocking clk_in enable bgood qclk reset vdd 0 clocking
+Xclocking clk_in enable bgood qclk reset ready vdd 0 clocking
 
 * hold the first integrator's input at the common mode
 Vin in_src 0 0.9

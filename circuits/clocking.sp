@@ -29,7 +29,7 @@ XMsfb_nc s ckb sfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XMsfb_nd sfn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sequencer_stage
 
-.subckt clocking clk_in enable bgood clk reset vdd vss
+.subckt clocking clk_in enable bgood clk reset ready vdd vss
 
 * gate clk_in with enable
 Xgate clk_in enable vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_1
@@ -85,5 +85,11 @@ XMreset_p4 reset q4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.
 XMreset_n3 reset q3_b resetx vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 XMreset_n4 resetx q4 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 Cw_reset reset vss 20f
+
+* bring the release out for the decimator: ready is high once reset has fallen
+* Sized for one standard-cell input and its wire. The hvt PMOS is off through the sleep, when ready is low.
+XMready_p ready reset vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMready_n ready reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cw_ready ready vss 5f
 
 .ends clocking

@@ -1,9 +1,9 @@
 * kawa-tally modulator top level
-.subckt modulator inp inn vref clk enable bit vdd vss
+.subckt modulator inp inn vref clk enable bit ready vdd vss
 
 * Bias, common mode and timing
 xbias vref enable vcm ib1 ibd1 ib2 ibd2 ibq bgate bgate bgood vdd vss bias
-xclocking clk enable bgood qclk reset vdd vss clocking
+xclocking clk enable bgood qclk reset ready vdd vss clocking
 
 * Loop filter, break ports joined
 xint1 inp inn v1p v1n v1p v1n vg1p vg1n cm1 cm1 bit bit_b reset enable vcm ib1 ibd1 vdd vss integrator1

@@ -297,3 +297,10 @@ that part.
        decision-by-decision table against 0.1 ns, all in the design
        notes (CPU time, Two cores); rows sequencing_edges and their power-up
        and mismatch cases, sleep_current and wake at every corner
+   * - 27
+     - Cleared only by enable, the decimator powered up with enable high
+       kept unknown outputs or raised valid early.
+     - serious
+     - The clocking cell's ready, low until release, joins enable at the
+       synchroniser's clear.
+     - decimator bench, enable-high starts

@@ -3,6 +3,7 @@
 module decimator (
   input  logic        clk,
   input  logic        enable,
+  input  logic        ready,
   input  logic        bitstream,
   output logic [21:0] word,
   output logic        strobe,
@@ -14,9 +15,11 @@ module decimator (
   localparam int SPAN = 3 * (RATIO - 1) + 1;
 
   // The integrators delay the sum by two cycles, so a word is taken three
-  // cycles after its newest bit. It is valid when its oldest bit follows the wake.
+  // cycles after its newest bit. It is valid when its oldest bit follows the
+  // 2 us wake, counted from the synchronised release.
   localparam int SETTLE = WAKE_CYCLES + SPAN + 2;
 
+  logic        released;
   logic [1:0]  sync;
   logic        run;
   logic [6:0]  phase;
@@ -26,11 +29,15 @@ module decimator (
   logic [21:0] comb1, comb2, comb3;
   logic        dump;
 
-  // Enable synchroniser
-  // Enable low clears both flops at once, with or without a clock, and its
-  // release reaches the rest of the logic only through them.
-  always_ff @(posedge clk or negedge enable)
-    if (!enable)
+  // Release synchroniser
+  // Enable low or ready low clears both flops at once, with or without a
+  // clock, and the release reaches the rest of the logic only through them.
+  // ready is low through a supply ramp, so a power-up with enable already
+  // high clears the logic too.
+  assign released = enable & ready;
+
+  always_ff @(posedge clk or negedge released)
+    if (!released)
       sync <= 2'b00;
     else
       sync <= {sync[0], 1'b1};

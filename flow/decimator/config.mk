@@ -22,6 +22,11 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.55
 
+# Pins on the left, top and bottom edges
+# The PDN puts a met4 strap at the right edge of the core, and the met3 pads of its via stacks to
+# the rails sit too close to met3 pins on that edge for the router to clear quickly.
+export PLACE_PINS_ARGS = -exclude right:*
+
 # Run time
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 0

@@ -15,8 +15,9 @@ set_load 0.01 [all_outputs]
 set_input_delay $io_budget -clock clk [get_ports bitstream]
 set_output_delay $io_budget -clock clk [all_outputs]
 
-# enable is asynchronous and passes two synchroniser flops inside, so its own paths carry no timing
-set_false_path -from [get_ports enable]
+# enable and ready are asynchronous and reach the logic only through two synchroniser flops, so
+# their own paths carry no timing
+set_false_path -from [get_ports {enable ready}]
 
 # Sign-off derate
 set_timing_derate -early 0.95

@@ -12,7 +12,7 @@ Both DACs steer current into the integrators' virtual grounds, so each DAC weigh
           DAC1 +/-10 uA                   DAC2 +/-0.53 uA                                                     |
                      +------------------------------+------------------- bit, bit_b (NRZ, half a period later) --+
  vref 0.5 V --> bias: OTA + res_high_po V-to-I --> Iref = vref/Rbias, VCM = 0.9 V, mirrored currents, bias-good, power-down
- clk, enable --> clocking: gated clock, forced low while enable is low, integrator reset until 7 clock edges after bias-good
+ clk, enable --> clocking: gated clock, forced low while enable is low, integrator reset until 7 clock edges after bias-good, ready
 ```
 
 ## Results
@@ -89,6 +89,7 @@ Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` o
 | clk | input | 20.48 MHz, 0 to vdd, 50% duty, running within 1 us after enable rises; it may stop at either level while enable is low |
 | enable | input | high converts, low sleeps with every bias current off, and may already be high while the supply ramps |
 | bit | output | NRZ bitstream, 1 means the input is positive, updated on the falling clock edge; load it with one standard-cell input (sky130_fd_sc_hd inv_1 or a flip-flop D pin), which the quantizer matches on bit_b |
+| ready | output | high once the integrators are released, 7 gated clock edges after the bias is good; low while enable is low and through a supply ramp; load it with one standard-cell input, the decimator's ready |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Set-up
@@ -135,18 +136,19 @@ One metal2 channel runs the length of the cell and carries every net on its own 
 
 ## Decimator
 
-The decimator in `rtl/decimator.sv` filters the bitstream with a sinc3 response and decimates it by 128, so it delivers one 22-bit word every 6.25 us. It runs on the modulator's clock and takes the same enable.
+The decimator in `rtl/decimator.sv` filters the bitstream with a sinc3 response and decimates it by 128, so it delivers one 22-bit word every 6.25 us. It runs on the modulator's clock, takes the same enable and starts from the modulator's ready.
 
 | Port | Direction | Function |
 |---|---|---|
 | clk | input | the modulator's 20.48 MHz clock |
 | enable | input | asynchronous to clk, and low clears the decimator at once, with or without a clock |
+| ready | input | the modulator's ready, asynchronous to clk; low clears the decimator as enable low does |
 | bitstream | input | the modulator's bit, sampled on the rising edge of clk |
 | word[21:0] | output | unsigned, 0 with no ones, 2^20 at zero input (half ones) and 2^21 with all ones |
 | strobe | output | high for the one clock cycle that follows each new word |
-| valid | output | high from the first word whose whole response follows the 2 us wake, until enable falls |
+| valid | output | high from the fourth word after the synchronised release, until enable or ready falls |
 
-Every word is strobed, including the first three after enable rises, which are not valid because they hold bits from the wake. The fourth word is the first valid one, and valid rises with it on the 512th rising edge after the synchronised enable edge. The design notes give the timing in full.
+The decimator is released when enable and ready are both high, and two flip-flops synchronise that release. The count starts at the synchronised release edge, the second rising edge of clk after the release. Every word is strobed, including the first three, which are not valid because their responses hold bits from the 41 cycles (2 us) that follow the synchronised release edge. The fourth word is the first valid one, and valid rises with it on the 512th rising edge after the synchronised release edge. Because ready is low through a supply ramp, the decimator is also cleared after a power-up with enable already high. The design notes give the timing in full.
 
 Run the decimator's self-checking testbench (Icarus Verilog, compared word by word against a reference model), then place and route it with the PDK's stock OpenROAD flow on sky130_fd_sc_hd at 20.48 MHz and time it at the slow and fast corners with a 5% derate:
 

@@ -10,8 +10,8 @@ Both integrators are active-RC stages with folded-cascode OTAs. Both DACs steer 
 2. Drive inp and inn around 0.9 V. Full scale is 1.0 V differential peak (0.5 V peak per side), and the input resistors present 50 kOhm per side at typical.
 3. Give vref 0.5 V. It sets every current through a res_high_po V-to-I converter and draws no DC current.
 4. Run clk at 20.48 MHz with a 50% duty cycle. It may stop at either level while enable is low, and must run again within 1 us after enable rises.
-5. Raise enable. The first valid bit follows within 2 us, and the decimator's valid flag rises with the first word whose whole response follows that wake.
-6. Load bit with one standard-cell input, for example the decimator's flip-flop. The quantizer matches that load on its internal complement.
+5. Raise enable. The first valid bit follows within 2 us. ready rises when the integrators are released, 7 gated clock edges after the bias is good, and the decimator starts from it.
+6. Load bit with one standard-cell input, for example the decimator's flip-flop, and connect ready to the decimator's ready input. The quantizer matches the load of bit on its internal complement.
 7. Lower enable to sleep. Every bias current turns off and every inner node is tied, whatever the level at which the clock stopped.
 
 ## Ports
@@ -23,6 +23,7 @@ Both integrators are active-RC stages with folded-cascode OTAs. Both DACs steer 
 | clk | input | 20.48 MHz clock |
 | enable | input | high converts, low sleeps |
 | bit | output | NRZ bitstream, 1 for a positive input, updated on the falling clock edge |
+| ready | output | high once the integrators are released, low while enable is low and through a supply ramp |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The decimator's ports are in the README.
@@ -163,7 +164,7 @@ Keep the input within full scale. After an overload, discard every decimator wor
 
 ## Decimator
 
-The decimator filters the bitstream with a sinc3 response and decimates it by 128. Every word is strobed for one clock cycle, 0 with no ones, 2^20 at zero input and 2^21 with all ones. Enable is synchronised by two flip-flops, and enable low clears the synchroniser, the wake counter and the valid flag at once, with or without a clock. The count starts at the synchronised edge (the second rising clock edge after enable rises), so the first three words are strobed with valid low, and valid rises with the fourth word, on the 512th rising edge after the synchronised edge (about 25 us). A bit first appears in a word at most 131 cycles after it is decided, and the filter's group delay is 190.5 cycles (9.3 us).
+The decimator filters the bitstream with a sinc3 response and decimates it by 128. Every word is strobed for one clock cycle, 0 with no ones, 2^20 at zero input and 2^21 with all ones. The decimator is released when enable and the modulator's ready are both high, and two flip-flops synchronise that release. Enable low or ready low clears the synchroniser, the wake counter, the filter and the valid flag at once, with or without a clock. Because ready is low through a supply ramp, this also holds after a power-up with enable already high. The count starts at the synchronised release edge (the second rising clock edge after the release), so the first three words are strobed with valid low, and valid rises with the fourth word, on the 512th rising edge after the synchronised release edge (about 25 us). A bit first appears in a word at most 131 cycles after it is decided, and the filter's group delay is 190.5 cycles (9.3 us).
 
 The decimator is placed and routed with the PDK's stock OpenROAD flow on sky130_fd_sc_hd at 20.48 MHz, and timed at the slow and fast Liberty corners with a 5% derate. The slacks and routing violations are the decimator rows of the table above.
 

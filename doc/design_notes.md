@@ -192,10 +192,13 @@ The clocking cell gates clk_in with sky130_fd_sc_hd__dlclkp_1, whose output an a
 | bgood | input | from the bias cell, high once the bias current is up |
 | clk | output | gated clock to the quantizer |
 | reset | output | high holds both integrators with their capacitors shorted |
+| ready | output | the complement of reset, for the decimator |
 
 A NAND of enable and bgood clears every stage asynchronously, in its master and in its slave, while enable AND bgood is low. Reset is therefore high in sleep, from the start of any supply ramp (bgood is low then), and whenever the bias drops bgood, whatever state the stages powered up in. Because the clear acts on both latches, a release in the high phase of the clock also waits for the next rising edge. Only the first stage can change at the first edge after the release, since every other stage's input equals its cleared state, and the second stage samples it a period later, so the first two stages synchronise the release as the former two-flop synchroniser did. Reset falls on the 7th rising edge of the gated clock after bgood rises. If bgood rises just before an edge, inside the recovery time of the first stage, that edge is missed and reset falls on the 8th. A private deck that moved bgood (through 1 kOhm with a 1 ns edge) towards a gated edge in 20 ps steps put that window at the last 140 to 160 ps before the edge at typical and the last 210 to 230 ps at slow.
 
 Once the counter rests at 0001 its stages no longer change, but the shared clock buffer still toggles with the gated clock.
+
+An inverter on reset (hvt PMOS 0.84 um, NMOS 0.42 um) drives ready, which the modulator brings out as a port for the decimator's synchroniser. ready is low whenever reset is high, so it is low in sleep and through a supply ramp, and the decimator starts from the same release as the integrators. The inverter adds its gate to the 200 fF on reset, and its hvt PMOS is off through the sleep.
 
 The `sequencing` bench runs five clocking cells side by side, each with its gated clock loaded by an inv_4 and 15 fF, and its reset by 200 fF. clk_in comes through 50 Ohm with 0.5 ns edges, and enable and bgood through 1 kOhm with 1 ns edges. reset_edges counts the rising edges of the gated clock from bgood crossing half the supply to reset falling, and reset_release_ns is the time from the releasing edge to reset falling. The `quantizer` bench times its reset_release_ns from the clk_in edge, so its figure includes the delay of the clock gate.
 
@@ -206,9 +209,9 @@ The `sequencing` bench runs five clocking cells side by side, each with its gate
 | bgood just after a rising edge (good_lag_ns) | reset_edges_after |
 | clock starting 1 us after bgood, counted from the first gated edge | reset_edges_late |
 | enable and bgood dropped after four counted edges, then raised again | reset_edges_restart, from the second bgood |
-| supply ramp from 0 V in 0.5 us with enable tied high, bgood 350 ns after the ramp | reset_edges_set, reset_edges_clear, powerup_reset_min |
+| supply ramp from 0 V in 0.5 us with enable tied high, bgood 350 ns after the ramp | reset_edges_set, reset_edges_clear, powerup_reset_min, powerup_ready_max |
 
-In the power-up case, initial conditions on the storage nodes of every stage start one cell at 0001, the state that drives reset low, and the other at 0000. powerup_reset_min is the lowest reset level of both cells, as a fraction of the supply, from 1.2 V of the ramp until bgood rises.
+In the power-up case, initial conditions on the storage nodes of every stage start one cell at 0001, the state that drives reset low, and the other at 0000. powerup_reset_min is the lowest reset level of both cells, as a fraction of the supply, from 1.2 V of the ramp until bgood rises, and powerup_ready_max the highest ready level over the same window. ready is loaded by an inv_1 in the wake and power-up cases, and ready_lag_ns is the time from reset falling to ready rising in the wake case.
 
 | Figure (`sequencing`) | typical | slow | slow_hot | fast |
 |---|---|---|---|---|
@@ -222,8 +225,10 @@ In the power-up case, initial conditions on the storage nodes of every stage sta
 | reset_edges_set, reset_edges_clear | 7, 7 | 7, 7 | 7, 7 | 7, 7 |
 | powerup_reset_min | 0.998 | 0.997 | 0.999 | 0.998 |
 | reset_release_ns | 0.820 | 1.321 | 1.309 | 0.629 |
+| powerup_ready_max | 2.6e-5 | 4.4e-4 | 3.5e-5 | 2.5e-5 |
+| ready_lag_ns | 0.239 | 0.451 | 0.396 | 0.160 |
 
-The figures come from private `signoff sim` runs of the bench at each corner on this session's host. One run takes about 17 s of CPU time at typical with the sparse solver, against 28 s for the seven dfrtp_1 flip-flops with KLU. With KLU, the initial conditions on the new stages took about ten times the Newton iterations of the same run without them (41,000 against 4,200 over the first 12 periods), so the bench keeps the sparse solver. The first cut of the bench, with a cell for each case over 2.1 us and a 0.1 ns step limit, took 18 minutes. The cases now share cells in turn and the step limit is 5 ns.
+The figures come from private `signoff sim` runs of the bench at each corner, and powerup_ready_max and ready_lag_ns from `signoff sim signoff/kawa_tally.toml sequencing --corner typical,slow,slow_hot,fast --samples 0` of 2026-12-23 21:22 UTC, in which reset_release_ns reads 1 to 2 ps later than above (the inverter on reset) and the other figures as above. One run takes about 17 s of CPU time at typical with the sparse solver, against 28 s for the seven dfrtp_1 flip-flops with KLU. With KLU, the initial conditions on the new stages took about ten times the Newton iterations of the same run without them (41,000 against 4,200 over the first 12 periods), so the bench keeps the sparse solver. The first cut of the bench, with a cell for each case over 2.1 us and a 0.1 ns step limit, took 18 minutes. The cases now share cells in turn and the step limit is 5 ns.
 
 ### Failures and fixes
 
@@ -747,13 +752,13 @@ Time per run in the whole `signoff run signoff/kawa_tally.toml` of 2026-12-21 07
 
 ## Decimator
 
-The decimator is a sinc3 filter by 128 in Hogenauer's form. Three integrators add the bitstream at the clock rate, and three combs difference their sum once every 128 cycles. Every register of the filter is 22 bits wide and every sum wraps modulo 2^22, which holds the output range of 0 to 2^21 exactly, so the full-scale word 2^21 needs no saturation. Yosys maps the design to 174 flip-flops, all with an asynchronous clear, and about 630 gates.
+The decimator is a sinc3 filter by 128 in Hogenauer's form. Three integrators add the bitstream at the clock rate, and three combs difference their sum once every 128 cycles. Every register of the filter is 22 bits wide and every sum wraps modulo 2^22, which holds the output range of 0 to 2^21 exactly, so the full-scale word 2^21 needs no saturation. Yosys maps the design to 174 flip-flops, all with an asynchronous clear, and 790 other cells (the synthesis report of the decimator_flow run under Decimator flow).
 
-Enable goes through two flip-flops that enable low clears asynchronously and whose input is tied high. Their output (run) is the asynchronous clear of every other register. Enable low therefore clears the synchroniser, the wake counter, the valid flag, the filter and the outputs at once, whether or not the clock runs, and the release reaches the logic on a clock edge. This is the repair of design review cases 5 and 14.
+The release (enable AND ready) goes through two flip-flops that it clears asynchronously and whose input is tied high. ready is the modulator's, from the clocking cell: it is low while the integrators are held in reset, so it is low in sleep and through a supply ramp, and rises 7 gated clock edges after the bias is good. The synchroniser's output (run) is the asynchronous clear of every other register. Enable low or ready low therefore clears the synchroniser, the wake counter, the valid flag, the filter and the outputs at once, whether or not the clock runs, and the release reaches the logic on a clock edge. This is the repair of design review cases 5 and 14, and of the power-up with enable already high (see Failures and fixes below).
 
 | Register | Bits | Cleared by |
 |---|---|---|
-| sync | 2 | enable low |
+| sync | 2 | enable low or ready low |
 | phase | 7 | run low |
 | wake_count | 9 | run low |
 | integ1 to integ3, delay1 to delay3 | 22 each | run low |
@@ -761,7 +766,7 @@ Enable goes through two flip-flops that enable low clears asynchronously and who
 
 ### Word timing
 
-Edges are counted from the synchronised edge (edge 0), the second rising edge of clk after enable rises. The bit sampled at edge k is bit k, and the first bit integrated is bit 1.
+Edges are counted from the synchronised edge (edge 0), the second rising edge of clk after the release, when enable and ready are both high. The bit sampled at edge k is bit k, and the first bit integrated is bit 1.
 
 | Event | Edge |
 |---|---|
@@ -770,34 +775,42 @@ Edges are counted from the synchronised edge (edge 0), the second rising edge of
 | oldest bit in word m | 128 m - 384 |
 | end of the wake | 41 |
 | valid rises, with word 4 | 512 |
-| valid falls | when enable falls, without a clock edge |
+| valid falls | when enable or ready falls, without a clock edge |
 
-The integrators delay the sum by two cycles and the combs read it one cycle later, so each word lags its newest bit by three cycles. A word is valid when its oldest bit follows the 41 wake cycles. Word 3 still reaches back to bit 0, so word 4 (bits 128 to 509) is the first valid word. Words 1 to 3 are strobed with valid low. The wake counter runs from the synchronised edge and stops at 425 (the 41 wake cycles, the 382-bit response and the two cycles of integrator delay), and valid is set at the first word written after it stops.
+The integrators delay the sum by two cycles and the combs read it one cycle later, so each word lags its newest bit by three cycles. A word is valid when its oldest bit follows the 41 wake cycles. They are counted from the synchronised release, which follows enable, so they end at least 2 us after enable rose. Word 3 still reaches back to bit 0, so word 4 (bits 128 to 509) is the first valid word. Words 1 to 3 are strobed with valid low. The wake counter runs from the synchronised edge and stops at 425 (the 41 wake cycles, the 382-bit response and the two cycles of integrator delay), and valid is set at the first word written after it stops.
 
 ### Testbench
 
-`benches/decimator_tb.sv` runs under Icarus Verilog 13 and is started by `benches/decimator.sh`, the command of the `decimator` bench. Its reference convolves the bits that it drives with the sinc3 response, which it builds from three 128-bit boxcars and checks to sum to 2^21. On every falling clock edge from enable high, it compares strobe, valid and word with the reference and with the timing above, and after every fall of enable it checks that the outputs are cleared within 1 ns. The bits that it drives before the synchronised edge are a pattern that the reference does not include, so a filter that kept them would fail.
+`benches/decimator_tb.sv` runs under Icarus Verilog 13 and is started by `benches/decimator.sh`, the command of the `decimator` bench. Its reference convolves the bits that it drives with the sinc3 response, which it builds from three 128-bit boxcars and checks to sum to 2^21. It models the modulator's ready: ready rises a set number of rising edges after enable, at the same fraction of a period after its edge as enable, and falls 2 ns after enable falls, so that enable alone must clear the outputs. On every falling clock edge from enable high, it compares strobe, valid and word with the reference and with the timing above, and after every fall of enable it checks that the outputs are cleared within 1 ns. The bits that it drives before the synchronised edge are a pattern that the reference does not include, so a filter that kept them would fail.
 
-| Case | Enable raised after a rising edge | Stimulus |
-|---|---|---|
-| power_up | not raised | enable from X to low with the clock stopped, then 10 clock cycles |
-| all_ones | 0.10 of a period | all ones, which must read exactly 2^21 from word 4 |
-| all_zeros | 0.30 | all zeros |
-| half_scale | 0.45 | 0101..., which must read exactly 2^20 from word 4 |
-| random | 0.60 | xorshift, seed 0x2545F491 |
-| modulator | 0.80 | `tests/cases/modulator_bits.txt`, repeated |
-| random_late | 0.95 | xorshift, seed 0x9E3779B9 |
-| stopped_low | 0.40, then with the clock stopped | clock stopped low three periods before enable falls, 2 us asleep, and restarted 1 us after enable rises |
-| stopped_high | 0.40, then with the clock stopped | as stopped_low with the clock stopped high, restarted 130 ns after enable rises |
-| short_sleep | 0.20, then between two edges | enable low for 5 ns after word 5, with no clock edge while it is low |
+The script runs three starts, each its own simulation selected by `+start=`, and prints the sum of their figures. The start enable_low runs the cases below in turn. The starts enable_high and enable_high_released power the decimator up with enable already high from time zero and the clock running, hold ready unknown for the first nanosecond and low after it, and release the modulator 1.2 ns after the 40th rising edge. In enable_high every register starts unknown, as Icarus starts them. In enable_high_released the registers are forced for the first nanosecond to a state that silicon can power up in: synchroniser released, wake count at its end, valid set, and the filter, the combs and word not zero. Both check every falling edge from the fourth rising edge on, before the release as well as after it, then convert seven words and sleep.
 
-Each conversion runs 904 cycles (seven words). The testbench prints `failures`, the number of wrong outputs, and `unknown_outputs`, the number of sampled cycles and sleep checks in which word, strobe or valid held an X or a Z. Every case reads valid high from cycle 512, and the bench prints `failures = 0` and `unknown_outputs = 0`. It takes 0.6 s of CPU time, and `signoff sim signoff/kawa_tally.toml decimator --corner typical` 1.5 s.
+| Case | Enable raised after a rising edge | ready | Stimulus |
+|---|---|---|---|
+| power_up | not raised | low with enable | enable from X to low with the clock stopped, then 10 clock cycles |
+| all_ones | 0.10 of a period | 16 edges later | all ones, which must read exactly 2^21 from word 4 |
+| all_zeros | 0.30 | 16 edges later | all zeros |
+| half_scale | 0.45 | 16 edges later | 0101..., which must read exactly 2^20 from word 4 |
+| random | 0.60 | 16 edges later | xorshift, seed 0x2545F491 |
+| modulator | 0.80 | 16 edges later | `tests/cases/modulator_bits.txt`, repeated |
+| random_late | 0.95 | 16 edges later | xorshift, seed 0x9E3779B9 |
+| stopped_low | 0.40, then with the clock stopped | 16 edges after the clock restarts | clock stopped low three periods before enable falls, 2 us asleep, and restarted 1 us after enable rises |
+| stopped_high | 0.40, then with the clock stopped | 16 edges after the clock restarts | as stopped_low with the clock stopped high, restarted 130 ns after enable rises |
+| short_sleep | 0.20, then between two edges | 16 edges after enable rises again | enable low for 5 ns after word 5, with no clock edge while it is low |
+| enable_high | high from time zero | 0.025 of a period after edge 40 | xorshift, seed 0x6D2B79F5, every register unknown at the start |
+| enable_high_released | high from time zero | 0.025 of a period after edge 40 | as enable_high, the registers forced to the released state |
+
+Each conversion runs 904 cycles (seven words) from the synchronised edge. The testbench prints `failures`, the number of wrong outputs, and `unknown_outputs`, the number of sampled cycles and sleep checks in which word, strobe or valid held an X or a Z. Every case reads valid high from cycle 512, and the bench prints `failures = 0` and `unknown_outputs = 0`. The three starts take 1.4 s of CPU time, and `signoff sim signoff/kawa_tally.toml decimator --corner typical` 2.7 s of wall time.
 
 The modulator case holds the 257 bits decided at clock edges 32 to 288 after enable in the modulator bench at typical with input_fraction 0.5 (407 s of CPU time), written by `scripts/bitstream_case.py` from that run's `modulator.raw`. It has 193 ones (0.751), and its valid words read 1574550 to 1575218, 0.7508 to 0.7511 of 2^21.
 
-The planted fault `tests/faults/wake_counter_not_cleared.patch` clears the wake counter on a clock edge while enable is low, a slip that a bench with a free-running clock does not see. The cases with the clock running through the sleep still pass, while stopped_low, stopped_high and short_sleep read valid from the first word at cycle 128, which gives 1152 failures.
+The planted fault `tests/faults/wake_counter_not_cleared.patch` clears the wake counter on a clock edge while enable is low, a slip that a bench with a free-running clock does not see. The cases with the clock running through the sleep still pass, while stopped_low, stopped_high and short_sleep read valid from the first word at cycle 128, which gives 1152 failures. In the starts with enable high the counter is never cleared, so valid never rises in enable_high (393 failures) and rises with the first word in enable_high_released (384).
 
-The first run counted every sampled cycle as unknown, because Icarus 13 returns 1 from `$isunknown` inside an automatic task that has arguments or locals, even for known values. The testbench finds X and Z by a reduction XOR instead.
+### Failures and fixes
+
+- The first run counted every sampled cycle as unknown, because Icarus 13 returns 1 from `$isunknown` inside an automatic task that has arguments or locals, even for known values. The testbench finds X and Z by a reduction XOR instead.
+- The synchroniser was cleared by enable alone, and every other register only through it. After a power-up with enable already high, which the IP allows, no clear reached the logic. The starts enable_high and enable_high_released, run on that RTL (`signoff sim signoff/kawa_tally.toml decimator --corner typical` on commit 7540bd3), printed failures = 2451 and unknown_outputs = 943. With the registers unknown, every checked cycle held an X (943). With the forced state, valid was high from the first checked edge, 38 cycles before the synchronised release edge, and the first two words read 2469930 and 2982940, above the full-scale word 2^21 (1508 failures). The clocking cell now brings its release out as ready, low through a supply ramp until 7 gated edges after the bias is good, and the synchroniser is cleared by enable AND ready. Both starts now pass, with valid rising on the 512th rising edge after the synchronised release.
+- A first cut of the testbench's release model forked a process inside an automatic task to raise ready, and under Icarus 13 ready never rose. The release is now raised from the clock's own edge counter by a delayed nonblocking assignment.
 
 ## Decimator flow
 
@@ -808,43 +821,44 @@ The design configuration is in `flow/decimator`:
 | File | Contents |
 |---|---|
 | config.mk | design, corners, floorplan and run-time settings |
-| constraint.sdc | clock, port delays, the enable exception and the derate |
+| constraint.sdc | clock, port delays, the enable and ready exceptions and the derate |
 | tie_padding.tcl | one free site on each side of every conb_1 |
 | corner_sta.tcl | timing of the routed block at one corner |
 
 ### Floorplan and settings
 
-The core is a square at 40% utilisation with a 2 um margin, so the die is 168.1 um on a side. After repair the 174 flip-flops and about 880 other logic cells fill 46% of the core. Global placement runs at a density of 0.55 and without its timing-driven and routability-driven modes, because the 48.8 ns period leaves about 29 ns of setup slack and the low density routes without help. A 30% core at a density of 0.45 routed as cleanly in the same CPU time, so the smaller die was kept.
+The core is a square at 40% utilisation with a 2 um margin, so the die is 167.2 um on a side. After repair the 174 flip-flops and 858 other logic cells fill 46% of the core. Global placement runs at a density of 0.55 and without its timing-driven and routability-driven modes, because the 48.8 ns period leaves about 29 ns of setup slack and the low density routes without help. A 30% core at a density of 0.45 routed as cleanly in the same CPU time, so the smaller die was kept.
 
-The flow repairs both corners that the bench judges (CORNERS = slow fast, with ss_n40C_1v60 and ff_n40C_1v95 from the PDK's Liberty) and repairs hold to a margin of 0.1 ns (HOLD_SLACK_MARGIN). Last-gasp setup repair is skipped. A conb_1 beside some cells breaks npc.2 in the sky130hd rules, so `tie_padding.tcl` pads it before every legalisation, in detailed placement, clock tree synthesis and global routing.
+The flow repairs both corners that the bench judges (CORNERS = slow fast, with ss_n40C_1v60 and ff_n40C_1v95 from the PDK's Liberty) and repairs hold to a margin of 0.1 ns (HOLD_SLACK_MARGIN). Last-gasp setup repair is skipped. A conb_1 beside some cells breaks npc.2 in the sky130hd rules, so `tie_padding.tcl` pads it before every legalisation, in detailed placement, clock tree synthesis and global routing. The pins are kept off the right edge (PLACE_PINS_ARGS = -exclude right:*), because the PDN puts a met4 strap at the right edge of the core, and the met3 pads of its via stacks to the rails lie too close to met3 pins on that edge (see Failures and fixes).
 
-The SDC sets a 48.828 ns clock on clk with 0.1 ns of uncertainty. bitstream and every output get 20% of the period (9.766 ns) against clk, a buf_4 drives each input and each output carries 10 fF. The port delays count from the ideal clock edge, and the tree's latency of 0.35 ns (fast) to 1.1 ns (slow) is small against these budgets. enable is asynchronous and passes a two-flop synchroniser, so the paths from the port are false. Its release reaches the other 172 flip-flops only through sync[1], and their recovery and removal checks from that flop are timed. The 5% derate (0.95 early, 1.05 late, on cells and nets) is part of the SDC, so the flow repairs against the same figures that the bench prints.
+The SDC sets a 48.828 ns clock on clk with 0.1 ns of uncertainty. bitstream and every output get 20% of the period (9.766 ns) against clk, a buf_4 drives each input and each output carries 10 fF. The port delays count from the ideal clock edge, and the tree's latency of 0.35 ns (fast) to 1.1 ns (slow) is small against these budgets. enable and ready are asynchronous and meet only in the AND that clears the two-flop synchroniser, so the paths from both ports are false. The release reaches the other 172 flip-flops only through sync[1], and their recovery and removal checks from that flop are timed. The 5% derate (0.95 early, 1.05 late, on cells and nets) is part of the SDC, so the flow repairs against the same figures that the bench prints.
 
 ### Timing and routing figures
 
 Each corner is timed in its own OpenROAD session, with `6_final.odb`, that corner's Liberty alone, the SDC with propagated clocks, the SPEF that the flow's final report extracts with OpenRCX, and the derate. The slack is the worst of every check, recovery and removal included. Note that the flow extracts one nominal RC corner, so neither corner is timed with max or min RC. About 106 drivers carry no parasitics because they drive nothing (unused adder outputs, the clock tree's dummy loads and a tie cell's unused output), and no driver is partly annotated. route_violations is the last violation count in the detailed router's log (`5_2_route.log`), which follows any rerun after antenna repair. The script fails when a step, a result file or a figure is missing. Path reports are left in `orfs/timing_slow.rpt` and `orfs/timing_fast.rpt`.
 
-`signoff sim signoff/kawa_tally.toml decimator_flow --corner typical`, run at 2026-12-22 04:08 UTC on commit 0182ef0 with the RTL of commit 1afdb3b, printed:
+`signoff sim signoff/kawa_tally.toml decimator_flow --corner typical`, run at 2026-12-23 21:45 UTC on the RTL with the ready input and the pins off the right edge (this session's host, two cores), printed:
 
 | Figure | Value | Worst path |
 |---|---|---|
-| setup_slack_slow_ns | 29.381 | bitstream to integ1[21], the input budget and the carry chain |
-| hold_slack_slow_ns | 0.5983 | sync[0] to sync[1] |
-| setup_slack_fast_ns | 36.425 | bitstream to integ1[21] |
-| hold_slack_fast_ns | 0.1097 | sync[0] to sync[1] |
+| setup_slack_slow_ns | 29.032 | integ3[0] to word[21], the comb's carry chain |
+| hold_slack_slow_ns | 0.4107 | removal check from sync[1] to word[3] |
+| setup_slack_fast_ns | 36.426 | bitstream to integ1[21], the input budget and the carry chain |
+| hold_slack_fast_ns | 0.1065 | removal check from sync[1] to word[3] |
 | route_violations | 0 | |
 
-The detailed router starts from 172 violations and clears them in its fourth iteration. The worst hold path is the synchroniser's direct connection from Q to D, just above the flow's repair margin.
+The detailed router starts from 210 violations and clears them in its sixth iteration.
 
 The routed layout is in `doc/decimator_layout.png` (li1, met1 to met5 and the outline). `$PYTHON_EXE scripts/decimator_layout.py GDS PNG` draws it from the flow's `6_final.gds`.
 
 ### CPU time
 
-That run took 2:53 of wall time and 263 s of CPU time (246 s user, 17 s system) with two threads. Pin access takes about 66 s of CPU twice, once in global routing and again in detailed routing, and the detailed routing itself 46 s. No other step takes more than 6 s. `detailed_route -no_pin_access` reuses the access points of global routing and saved 60 s of CPU here with the same routing, but it is not used, because it trusts access points that the repair after global routing may have moved.
+That run took 4:08 of wall time and 380 s of CPU time (364 s user, 17 s system) with two threads. Global routing took 64 s of wall time and detailed routing 95 s, most of each in pin access. No other step takes more than 9 s. On the host that set the time-outs the flow of the RTL before the ready input took 2:53 of wall time and 263 s of CPU time. On this session's host that RTL, run side by side with the present one, took 4:14 against 4:23, so the difference is the host's speed (see CPU time, Two cores). `detailed_route -no_pin_access` reuses the access points of global routing and saved 60 s of CPU here with the same routing, but it is not used, because it trusts access points that the repair after global routing may have moved.
 
 ### Failures and fixes
 
-No step of the flow failed, on the RTL or on the stand-in of the same interface that the flow was first brought up on. The first layout image showed outlines only, because the last argument of `save_image_with_options` asks for monochrome. It is False now.
+- No step of the flow failed, on the RTL or on the stand-in of the same interface that the flow was first brought up on. The first layout image showed outlines only, because the last argument of `save_image_with_options` asks for monochrome. It is False now.
+- With the ready input the pin placer put word[19] and word[20] on the right edge, level with two met1 rails. The PDN puts a met4 strap at the right edge of the core (x 164.34 to 165.94 um), and the met3 pads of its via stacks broke metal spacing to those pins. The router still held two violations in its twentieth iteration, and the flow took 11:56 of wall time (route_violations 0 in the end). With the pins kept off the right edge it routes in six iterations.
 
 ## Loop model
 
