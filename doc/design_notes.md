@@ -679,6 +679,10 @@ The whole-modulator benches (modulator, wake, sleep, transitions, powerup) fell 
 
 `.ci/run` on a clean clone of b1979c3 (the time-outs above) with an empty HOME, on all 8 cores of the same host with nothing else running, ran from 2026-12-23 00:13:58 to 00:35:39 UTC (1,301 s, 22 minutes) and exited 0: 99 tests passed, `signoff/integrator1.toml` SIGNOFF PASS, `signoff/kawa_tally.toml` SIGNOFF OPEN with 49 of 49 specification rows (955 s in its spec check), the three goals and 3 of 4 planted faults caught (195 s, dac2_ninth_of_idac the listed miss), and `signoff/crossed.toml` SIGNOFF PASS (90 s). Its slowest runs under eight at once were 300 s for the modulator (7 minutes allowed), 114 s for transitions, 79 s for powerup, 65 s for sleep, 45 s for wake, 191 s for the model under the OTA2 fault, 71 s for the crossed dac1 and 52 s for the crossed quantizer, each inside its time-out. The summed run time of the main configuration was 7,183 s, more than on two cores because eight runs share the memory. The README results and the datasheet figures come from this run. The commits after it change only these notes, the design review, `signoff/pending`, the generated tables and one comment in the clocking cell. A second clean-clone run on 8 cores, of cff4eb6 (the last of those commits), ran from 2026-12-23 00:54:17 to 01:15:07 UTC (1,250 s, 21 minutes) and exited 0 with the same verdicts and counts: 99 tests, integrator1 SIGNOFF PASS, kawa_tally SIGNOFF OPEN with 49 of 49 rows (904 s) and 3 of 4 faults (199 s), crossed SIGNOFF PASS (100 s). No 2-core run of those commits was made.
 
+### A slower host
+
+Hosts of this kind differ in speed. This session's host (AMD EPYC at 2.0 GHz) ran one powerup run at typical alone in 236 s on the commit before the ready port (7540bd3) and in 231 s with it, side by side, against 86 s for the slowest powerup run of the two-core run above, and the decimator flow in 4:14 and 4:23 against 2:53. At patience 1 its powerup runs of `signoff sim` ran past their 3-minute time-out, on either commit, and its modulator runs past their 7 minutes with other runs beside them. All three configurations now triple their time-outs (patience = 3), so a run that hangs holds the sign-off for at most three times its bench's minutes.
+
 ### Earlier work: KLU and the sleep bench
 
 This section and the next two describe the configuration before the two-core work, with the seven-flip-flop sequencer.
