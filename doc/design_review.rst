@@ -304,3 +304,10 @@ that part.
      - The clocking cell's ready, low until release, joins enable at the
        synchroniser's clear.
      - decimator bench, enable-high starts
+   * - 28
+     - The datasheet gave the fast corner at -40 C, an overload rule beyond
+       its run, and offset_sigma as exact.
+     - minor
+     - Fast corner at 85 C, the rule bounded to its case, offset_sigma said
+       to read low.
+     - the datasheet

@@ -38,7 +38,7 @@ The decimator's ports are in the README.
 | Input common mode | 0.9 V |
 | Reference | 0.5 V through up to 1 kOhm |
 
-The corners of every figure below are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V, 85 C) and fast (ff, 1.98 V, -40 C), with the passives at their matching corners, as `signoff/kawa_tally.limits.toml` defines them. A further configuration, `signoff/crossed.toml`, runs the shortest benches where process, supply, temperature and passives pull against each other.
+The corners of every figure below are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V, 85 C) and fast (ff, 1.98 V, 85 C), with the passives at their matching corners, as `signoff/kawa_tally.limits.toml` defines them. A further configuration, `signoff/crossed.toml`, runs the shortest benches where process, supply, temperature and passives pull against each other.
 
 ## Figures per corner
 
@@ -120,7 +120,7 @@ Sleep current per way of entering sleep (uA, extracted first integrator):
 
 ## Accuracy
 
-DAC1's full scale is vref times the ratio of Rbias to Rin, and both DACs follow the reference at every moment. The table above gives its error against vref/Rin at each corner (dac1_gain_error) and its change for a 10 K step in temperature during conversion (dac1_drift). The input offset is reported untrimmed: its sigma over 12 mismatch samples at typical is the figure offset_sigma. The res_high_po model of the PDK carries no voltage coefficient and no flicker noise, so neither is in any figure. The input resistors are wide units for that reason.
+DAC1's full scale is vref times the ratio of Rbias to Rin, and both DACs follow the reference at every moment. The table above gives its error against vref/Rin at each corner (dac1_gain_error) and its change for a 10 K step in temperature during conversion (dac1_drift). The input offset is reported untrimmed: its sigma over 12 mismatch samples at typical is the figure offset_sigma. The offset bench refers the drift of v1 to the input with the nominal Rin and C1 (50 kOhm and 9 pF), while the first integrator as that bench drives it moves v1 by less than that for a given input, so offset_sigma reads the input offset low. The res_high_po model of the PDK carries no voltage coefficient and no flicker noise, so neither is in any figure. The input resistors are wide units for that reason.
 
 ## Linearity
 
@@ -160,7 +160,7 @@ An input beyond full scale saturates the loop: every bit is a one and the integr
 | typical | 1.0 | 0.493 | 0.877 | 34 | 1.66 | 0.747 |
 | slow | 1.0 | 0.436 | 0.836 | 36 | 1.76 | 0.744 |
 
-Keep the input within full scale. After an overload, discard every decimator word whose response holds bits from the overload or from the 2 us after it, which is at most the next four words.
+Keep the input within full scale. After an overload, discard every decimator word whose response holds bits from the overload or from the 2 us after it, which is at most the next four words. This rule holds for an overload held from enable to cycle 96, as in the bench. After 96 cycles of overload past the wake the recovery takes longer than 2 us, and the rule does not hold.
 
 ## Decimator
 
