@@ -26,7 +26,7 @@ xd3 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd4 ibd2 ibd2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gate the clock and load the reset
-xclocking clk_in enable bgood clk reset vdd_c 0 clocking
+xclocking clk_in enable bgood clk reset ready vdd_c 0 clocking
 creset reset 0 200f
 
 * drive v2 like integrator2's output (2 kOhm, 100 fF)
