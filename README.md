@@ -18,20 +18,20 @@ Both DACs steer current into the integrators' virtual grounds, so each DAC weigh
 ## Results
 
 <!-- results: written by scripts/results.py from the last signoff run; do not edit -->
-Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` of 2026-12-23 00:34 UTC, which ended in SIGNOFF OPEN. Rows marked extracted simulate the drawn first integrator as Magic extracted it (capacitance, no wire resistance), with the other blocks as schematics with junction areas. The status column says 'on the schematic' while any other block of a row's bench is a schematic. The noise figure is an estimate from .noise. Rows whose parts are not built yet stand in signoff/pending.
+Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` of 2026-12-24 00:15 UTC, which ended in SIGNOFF OPEN. Rows marked extracted simulate the drawn first integrator as Magic extracted it (capacitance, no wire resistance), with the other blocks as schematics with junction areas. The status column says 'on the schematic' while any other block of a row's bench is a schematic. The noise figure is an estimate from .noise. Rows whose parts are not built yet stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | First integrator |
 |---|---|---|---|---|---|---|---|---|
-| Model with slow-corner block parameters: SNDR of the bitstream, -6 dBFS 10 kHz sine, 80 kHz band | at least 70 | 79.362 | dB | slow | 79.362 | 79.362 | met on the schematic |  |
-| Model with slow-corner block parameters: SNDR, stretch | at least 76 | 79.362 | dB | slow | 79.362 | 79.362 | met on the schematic (stretch) |  |
+| Model with slow-corner block parameters: SNDR of the bitstream, -6 dBFS 10 kHz sine, 80 kHz band | at least 70 | 78.956 | dB | slow | 78.956 | 78.956 | met on the schematic |  |
+| Model with slow-corner block parameters: SNDR, stretch | at least 76 | 78.956 | dB | slow | 78.956 | 78.956 | met on the schematic (stretch) |  |
 | Transistors: fraction of ones at half of full scale, 256 cycles after 32 | at least 0.73, at most 0.77 | 0.75 |  | typical input_fraction=0.5 | 0.75 | 0.75 | met on the schematic | extracted |
 | Transistors: fraction of ones at half of full scale, 256 cycles after 32 | at least 0.73, at most 0.77 | 0.74609 |  | slow_hot input_fraction=0.5 | 0.74609 | 0.75 | met on the schematic | extracted |
-| Transistors with mismatch: fraction of ones at half of full scale, 256 cycles after 32 | at least 0.73, at most 0.77 | 0.74609 |  | typical input_fraction=0.5 sample 2 | 0.74609 | 0.75 | met on the schematic | extracted |
+| Transistors with mismatch: fraction of ones at half of full scale, 256 cycles after 32 | at least 0.73, at most 0.77 | 0.75 |  | typical input_fraction=0.5 sample 1 | 0.75 | 0.75 | met on the schematic | extracted |
 | Transistors: enable to first valid bit (supply current within 2%, integrator common modes within 10 mV of 0.9 V) | at most 2 | 1.1719 | us | slow | 0.8789 | 1.1719 | met on the schematic | extracted |
 | Transistors with mismatch: enable to first valid bit, whose common-mode window depends on matching | at most 2 | 1.0742 | us | typical sample 3 | 1.0254 | 1.0742 | met on the schematic | extracted |
-| Transistors: first integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | at most 0.25 | 0.17058 | V | fast input_fraction=-0.5 | 0.059595 | 0.17058 | met on the schematic | extracted |
-| Transistors: second integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | at most 0.25 | 0.12889 | V | fast input_fraction=-0.5 | 0.045172 | 0.12889 | met on the schematic | extracted |
-| Transistors: active power | at most 2.2 | 1.1454 | mW | typical input_fraction=0.5 | 1.1454 | 1.1454 | met on the schematic | extracted |
+| Transistors: first integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | at most 0.25 | 0.20109 | V | fast input_fraction=-0.5 | 0.059596 | 0.20109 | met on the schematic | extracted |
+| Transistors: second integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | at most 0.25 | 0.1845 | V | fast input_fraction=-0.5 | 0.044854 | 0.1845 | met on the schematic | extracted |
+| Transistors: active power | at most 2.2 | 1.1456 | mW | typical input_fraction=0.5 | 1.1456 | 1.1456 | met on the schematic | extracted |
 | First integrator, extracted once drawn: phase margin of the differential loop | at least 55 | 78.791 | deg | fast | 78.791 | 81.239 | met on the schematic | extracted |
 | First integrator, extracted once drawn: phase margin of the CMFB loop | at least 55 | 76.624 | deg | slow | 76.624 | 80.647 | met on the schematic | extracted |
 | Second integrator: phase margin of the differential loop | at least 55 | 62.165 | deg | slow | 62.165 | 68.443 | met on the schematic |  |
@@ -40,18 +40,18 @@ Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` o
 | Bias generator: start-up from a supply ramp, to reference current within 2% of final | at most 2 | 0.60216 | us | slow | 0.33981 | 0.60216 | met on the schematic |  |
 | Schematic quantizer with wire loads, 10 mV overdrive: rising clock edge to valid decision at the retiming latch | at most 5 | 0.9431 | ns | slow | 0.9431 | 0.9431 | met on the schematic |  |
 | Estimate from .noise: first integrator with DAC1, input-referred, 20 Hz to 80 kHz | at most 60 | 46.223 | uVrms | slow_hot | 37.026 | 46.223 | met on the schematic | extracted |
-| Transistors with mismatch: untrimmed input offset, sigma | at most 3 | 1.0212 | mV | typical, sigma of 12 samples | 1.0212 | 1.0212 | met on the schematic (stretch) | extracted |
+| Transistors with mismatch: untrimmed input offset, sigma | at most 3 | 1.0223 | mV | typical, sigma of 12 samples | 1.0223 | 1.0223 | met on the schematic (stretch) | extracted |
 | Transistors: fraction of ones at -0.5 of full scale | no limit | 0.25 |  | typical input_fraction=-0.5 | 0.25 | 0.25 | measured on the schematic (stretch) | extracted |
-| Transistors: fraction of ones at zero input | no limit | 0.5 |  | typical input_fraction=0 | 0.5 | 0.5 | measured on the schematic (stretch) | extracted |
+| Transistors: fraction of ones at zero input | no limit | 0.49609 |  | typical input_fraction=0 | 0.49609 | 0.49609 | measured on the schematic (stretch) | extracted |
 | Model with typical block parameters: fraction of ones at -0.5 of full scale | no limit | 0.25391 |  | typical | 0.25391 | 0.25391 | measured on the schematic (stretch) |  |
 | Model with typical block parameters: fraction of ones at zero input | no limit | 0.5 |  | typical | 0.5 | 0.5 | measured on the schematic (stretch) |  |
 | Model with typical block parameters: fraction of ones at +0.5 of full scale | no limit | 0.75 |  | typical | 0.75 | 0.75 | measured on the schematic (stretch) |  |
 | Decimator RTL: self-checking bench failures | at most 0 | 0 |  | typical | 0 | 0 | met |  |
 | Decimator RTL: outputs unknown after reset | at most 0 | 0 |  | typical | 0 | 0 | met |  |
-| Decimator routed: worst setup slack, slow corner, 5% derate | at least 0 | 29.381 | ns | typical | 29.381 | 29.381 | met |  |
-| Decimator routed: worst hold slack, slow corner, 5% derate | at least 0 | 0.5983 | ns | typical | 0.5983 | 0.5983 | met |  |
-| Decimator routed: worst setup slack, fast corner, 5% derate | at least 0 | 36.425 | ns | typical | 36.425 | 36.425 | met |  |
-| Decimator routed: worst hold slack, fast corner, 5% derate | at least 0 | 0.1097 | ns | typical | 0.1097 | 0.1097 | met |  |
+| Decimator routed: worst setup slack, slow corner, 5% derate | at least 0 | 29.032 | ns | typical | 29.032 | 29.032 | met |  |
+| Decimator routed: worst hold slack, slow corner, 5% derate | at least 0 | 0.4107 | ns | typical | 0.4107 | 0.4107 | met |  |
+| Decimator routed: worst setup slack, fast corner, 5% derate | at least 0 | 36.426 | ns | typical | 36.426 | 36.426 | met |  |
+| Decimator routed: worst hold slack, fast corner, 5% derate | at least 0 | 0.1065 | ns | typical | 0.1065 | 0.1065 | met |  |
 | Decimator routed: detailed-routing violations | at most 0 | 0 |  | typical | 0 | 0 | met |  |
 | Transistors: DAC1 full scale against vref/Rin, mean of sink and source | at least -0.5, at most 0.5 | 0.25655 | % | fast | -0.19365 | 0.25655 | met on the schematic | extracted |
 | Transistors: change of DAC1 full scale for a 10 K step during conversion | at least -0.2, at most 0.2 | 0.048795 | % | slow | 0.0172 | 0.048795 | met on the schematic | extracted |
@@ -62,21 +62,23 @@ Every figure below comes from the run of `signoff run signoff/kawa_tally.toml` o
 | Clocking cell: gated clock edges from the second bgood rising to reset falling, enable dropped after four counted edges | at least 7, at most 8 | 7 |  | typical | 7 | 7 | met on the schematic |  |
 | Clocking cell: gated clock edges from bgood rising to reset falling after a supply ramp, flip-flops forced to release reset | at least 7, at most 8 | 7 |  | typical | 7 | 7 | met on the schematic |  |
 | Clocking cell: gated clock edges from bgood rising to reset falling after a supply ramp, flip-flops forced to the cleared state | at least 7, at most 8 | 7 |  | typical | 7 | 7 | met on the schematic |  |
-| Clocking cell: lowest reset level from 1.2 V of a supply ramp until bgood rises, fraction of the supply, enable tied high | at least 0.9 | 0.99689 |  | slow | 0.99689 | 0.9985 | met on the schematic |  |
-| Clocking cell, 200 fF on reset: releasing clock edge to reset falling | at most 5 | 1.3206 | ns | slow | 0.62916 | 1.3206 | met on the schematic |  |
+| Clocking cell: lowest reset level from 1.2 V of a supply ramp until bgood rises, fraction of the supply, enable tied high | at least 0.9 | 0.9968 |  | slow | 0.9968 | 0.99849 | met on the schematic |  |
+| Clocking cell, 200 fF on reset: releasing clock edge to reset falling | at most 5 | 1.3221 | ns | slow | 0.6306 | 1.3221 | met on the schematic |  |
+| Clocking cell, one inv_1 on ready: highest ready level from 1.2 V of a supply ramp until bgood rises, fraction of the supply, enable tied high | at most 0.1 | 0.00044051 |  | slow | 2.5413e-05 | 0.00044051 | met on the schematic |  |
+| Clocking cell, one inv_1 on ready: reset falling to ready rising | at most 5 | 0.45139 | ns | slow | 0.15984 | 0.45139 | met on the schematic |  |
 | Clocking cell with mismatch: gated clock edges from bgood rising to reset falling | at least 7, at most 8 | 7 |  | typical sample 1 | 7 | 7 | met on the schematic |  |
 | Clocking cell with mismatch: gated clock edges to reset falling, bgood 0.5 ns before a rising edge | at least 7, at most 8 | 7 |  | typical sample 1 | 7 | 7 | met on the schematic |  |
-| Clocking cell with mismatch: lowest reset level from 1.2 V of a supply ramp until bgood rises, fraction of the supply | at least 0.9 | 0.99824 |  | typical sample 3 | 0.99824 | 0.99833 | met on the schematic |  |
+| Clocking cell with mismatch: lowest reset level from 1.2 V of a supply ramp until bgood rises, fraction of the supply | at least 0.9 | 0.99826 |  | typical sample 3 | 0.99826 | 0.9983 | met on the schematic |  |
 | Transistors: decisions against the sign of v2 beyond the quantizer's offset, 256 cycles after 32 | at most 0 | 0 |  | typical input_fraction=-0.5 | 0 | 0 | met on the schematic | extracted |
 | Transistors with mismatch: decisions against the sign of v2 beyond the quantizer's offset, 256 cycles after 32 | at most 0 | 0 |  | typical input_fraction=0.5 sample 1 | 0 | 0 | met on the schematic | extracted |
-| Transistors: DAC1 charge left by each bit transition whatever its direction, against one cycle of full-scale charge | at least -200, at most 200 | -80.431 | ppm | slow | -80.431 | 39.87 | met on the schematic | extracted |
-| Transistors: falling clock edge to the crossing of bit and bit_b, rising bits less falling bits | at least -10, at most 10 | 1.344 | ps | slow | 0.93458 | 1.344 | met on the schematic | extracted |
+| Transistors: DAC1 charge left by each bit transition whatever its direction, against one cycle of full-scale charge | at least -200, at most 200 | 92.796 | ppm | slow | -18.731 | 92.796 | met on the schematic | extracted |
+| Transistors: falling clock edge to the crossing of bit and bit_b, rising bits less falling bits | at least -10, at most 10 | 1.9347 | ps | slow | 0.93422 | 1.9347 | met on the schematic | extracted |
 | Transistors: fraction of ones at half of full scale after a supply ramp with enable high, sequencer powered up released, 64 cycles after 32 | at least 0.73, at most 0.77 | 0.75 |  | typical input_fraction=0.5 released=1 | 0.75 | 0.75 | met on the schematic | extracted |
 | Transistors: fraction of ones at half of full scale after a supply ramp with enable high, sequencer powered up cleared, 64 cycles after 32 | at least 0.73, at most 0.77 | 0.75 |  | typical input_fraction=0.5 released=0 | 0.75 | 0.75 | met on the schematic | extracted |
 | Transistors: decisions against the sign of v2 after a supply ramp, 64 cycles after 32 | at most 0 | 0 |  | typical input_fraction=0.5 released=0 | 0 | 0 | met on the schematic | extracted |
 | Transistors: enable to first valid bit, clock stopped before enable and running again from 1 us after it | at most 2 | 1.416 | us | slow clock_delay=20 | 1.3672 | 1.416 | met on the schematic | extracted |
-| Transistors: supply current in sleep, entered with the clock stopped low or high, from the intended start or with the bias loops latched on, or at power-up with the clock high and its gate open or closed | at least -0.1, at most 2 | -0.0029544 | uA | slow rewake=0 sequence=3 | -0.0029544 | 0.99665 | met on the schematic | extracted |
-| Transistors with mismatch: supply current in sleep, every way of entering it | at least -0.1, at most 2 | 0.002868 | uA | typical rewake=0 sequence=3 sample 6 | 0.002868 | 0.0056108 | met on the schematic | extracted |
+| Transistors: supply current in sleep, entered with the clock stopped low or high, from the intended start or with the bias loops latched on, or at power-up with the clock high and its gate open or closed | at least -0.1, at most 2 | -0.0029524 | uA | slow rewake=0 sequence=3 | -0.0029524 | 0.99673 | met on the schematic | extracted |
+| Transistors with mismatch: supply current in sleep, every way of entering it | at least -0.1, at most 2 | 0.0022643 | uA | typical rewake=0 sequence=3 sample 6 | 0.0022643 | 0.0056985 | met on the schematic | extracted |
 | Transistors: enable to first valid bit after a sleep entered with the clock stopped high, or started with the bias loops latched on | at most 2 | 1.2695 | us | slow rewake=1 sequence=3 | 1.1719 | 1.2695 | met on the schematic | extracted |
 <!-- end of results -->
 

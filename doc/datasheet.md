@@ -45,20 +45,20 @@ The corners of every figure below are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 
 Each figure names its source. Extracted means that the drawn first integrator is simulated as Magic extracted it (capacitance, no wire resistance) with the other blocks as schematics with junction areas and estimated wire loads. Model means the loop model, whose parameters come from block runs at the same corner. ngspice's devices are silent in a transient, so the noise figure is an estimate from .noise.
 
 <!-- figures: written by scripts/datasheet.py from a signoff run; do not edit -->
-Figures from `signoff run signoff/kawa_tally.toml` of 2026-12-23 00:34 UTC, which ended in SIGNOFF OPEN. Where a row runs several inputs or samples at a corner, the cell gives the least and the greatest. Mismatch rows run at typical.
+Figures from `signoff run signoff/kawa_tally.toml` of 2026-12-24 00:15 UTC, which ended in SIGNOFF OPEN. Where a row runs several inputs or samples at a corner, the cell gives the least and the greatest. Mismatch rows run at typical.
 
 | Figure | Unit | Limit | Source | typical | slow | slow_hot | fast |
 |---|---|---|---|---|---|---|---|
-| Model with slow-corner block parameters: SNDR of the bitstream, -6 dBFS 10 kHz sine, 80 kHz band | dB | at least 70 | model |  | 79.36 |  |  |
-| Model with slow-corner block parameters: SNDR, stretch (stretch) | dB | at least 76 | model |  | 79.36 |  |  |
+| Model with slow-corner block parameters: SNDR of the bitstream, -6 dBFS 10 kHz sine, 80 kHz band | dB | at least 70 | model |  | 78.96 |  |  |
+| Model with slow-corner block parameters: SNDR, stretch (stretch) | dB | at least 76 | model |  | 78.96 |  |  |
 | Transistors: fraction of ones at half of full scale, 256 cycles after 32 |  | at least 0.73, at most 0.77 | extracted | 0.75 |  |  |  |
 | Transistors: fraction of ones at half of full scale, 256 cycles after 32 |  | at least 0.73, at most 0.77 | extracted | 0.75 | 0.75 | 0.7461 | 0.75 |
-| Transistors with mismatch: fraction of ones at half of full scale, 256 cycles after 32 |  | at least 0.73, at most 0.77 | extracted | 0.7461 to 0.75 |  |  |  |
+| Transistors with mismatch: fraction of ones at half of full scale, 256 cycles after 32 |  | at least 0.73, at most 0.77 | extracted | 0.75 |  |  |  |
 | Transistors: enable to first valid bit (supply current within 2%, integrator common modes within 10 mV of 0.9 V) | us | at most 2 | extracted | 1.025 | 1.172 | 1.123 | 0.8789 |
 | Transistors with mismatch: enable to first valid bit, whose common-mode window depends on matching | us | at most 2 | extracted | 1.025 to 1.074 |  |  |  |
-| Transistors: first integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | V | at most 0.25 | extracted | 0.09094 to 0.1341 | 0.06538 to 0.1008 | 0.05959 to 0.09747 | 0.1075 to 0.1706 |
-| Transistors: second integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | V | at most 0.25 | extracted | 0.07627 to 0.09233 | 0.05396 to 0.0657 | 0.04517 to 0.06199 | 0.1023 to 0.1289 |
-| Transistors: active power | mW | at most 2.2 | extracted | 1.145 |  |  |  |
+| Transistors: first integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | V | at most 0.25 | extracted | 0.0888 to 0.1341 | 0.06587 to 0.1009 | 0.0596 to 0.09702 | 0.1075 to 0.2011 |
+| Transistors: second integrator output, peak deviation of either side from 0.9 V, 256 cycles after 32 | V | at most 0.25 | extracted | 0.07386 to 0.09195 | 0.05401 to 0.06622 | 0.04485 to 0.06134 | 0.1013 to 0.1845 |
+| Transistors: active power | mW | at most 2.2 | extracted | 1.146 |  |  |  |
 | First integrator, extracted once drawn: phase margin of the differential loop | deg | at least 55 | extracted | 79.92 | 81.24 | 80.92 | 78.79 |
 | First integrator, extracted once drawn: phase margin of the CMFB loop | deg | at least 55 | extracted | 76.79 | 76.62 | 80.65 | 77.5 |
 | Second integrator: phase margin of the differential loop | deg | at least 55 | schematic | 64.85 | 62.16 | 68.44 | 67.3 |
@@ -69,16 +69,16 @@ Figures from `signoff run signoff/kawa_tally.toml` of 2026-12-23 00:34 UTC, whic
 | Estimate from .noise: first integrator with DAC1, input-referred, 20 Hz to 80 kHz | uVrms | at most 60 | extracted | 39.85 | 37.03 | 46.22 | 41.08 |
 | Transistors with mismatch: untrimmed input offset, sigma (stretch) | mV | at most 3 | extracted |  |  |  |  |
 | Transistors: fraction of ones at -0.5 of full scale (stretch) |  | none | extracted | 0.25 |  |  |  |
-| Transistors: fraction of ones at zero input (stretch) |  | none | extracted | 0.5 |  |  |  |
+| Transistors: fraction of ones at zero input (stretch) |  | none | extracted | 0.4961 |  |  |  |
 | Model with typical block parameters: fraction of ones at -0.5 of full scale (stretch) |  | none | model | 0.2539 |  |  |  |
 | Model with typical block parameters: fraction of ones at zero input (stretch) |  | none | model | 0.5 |  |  |  |
 | Model with typical block parameters: fraction of ones at +0.5 of full scale (stretch) |  | none | model | 0.75 |  |  |  |
 | Decimator RTL: self-checking bench failures |  | at most 0 | schematic | 0 |  |  |  |
 | Decimator RTL: outputs unknown after reset |  | at most 0 | schematic | 0 |  |  |  |
-| Decimator routed: worst setup slack, slow corner, 5% derate | ns | at least 0 | schematic | 29.38 |  |  |  |
-| Decimator routed: worst hold slack, slow corner, 5% derate | ns | at least 0 | schematic | 0.5983 |  |  |  |
+| Decimator routed: worst setup slack, slow corner, 5% derate | ns | at least 0 | schematic | 29.03 |  |  |  |
+| Decimator routed: worst hold slack, slow corner, 5% derate | ns | at least 0 | schematic | 0.4107 |  |  |  |
 | Decimator routed: worst setup slack, fast corner, 5% derate | ns | at least 0 | schematic | 36.43 |  |  |  |
-| Decimator routed: worst hold slack, fast corner, 5% derate | ns | at least 0 | schematic | 0.1097 |  |  |  |
+| Decimator routed: worst hold slack, fast corner, 5% derate | ns | at least 0 | schematic | 0.1065 |  |  |  |
 | Decimator routed: detailed-routing violations |  | at most 0 | schematic | 0 |  |  |  |
 | Transistors: DAC1 full scale against vref/Rin, mean of sink and source | % | at least -0.5, at most 0.5 | extracted | 0.09975 | -0.1937 | 0.2428 | 0.2566 |
 | Transistors: change of DAC1 full scale for a 10 K step during conversion | % | at least -0.2, at most 0.2 | extracted | 0.0172 | 0.04879 | 0.0278 | 0.02025 |
@@ -89,33 +89,35 @@ Figures from `signoff run signoff/kawa_tally.toml` of 2026-12-23 00:34 UTC, whic
 | Clocking cell: gated clock edges from the second bgood rising to reset falling, enable dropped after four counted edges |  | at least 7, at most 8 | schematic | 7 | 7 | 7 | 7 |
 | Clocking cell: gated clock edges from bgood rising to reset falling after a supply ramp, flip-flops forced to release reset |  | at least 7, at most 8 | schematic | 7 | 7 | 7 | 7 |
 | Clocking cell: gated clock edges from bgood rising to reset falling after a supply ramp, flip-flops forced to the cleared state |  | at least 7, at most 8 | schematic | 7 | 7 | 7 | 7 |
-| Clocking cell: lowest reset level from 1.2 V of a supply ramp until bgood rises, fraction of the supply, enable tied high |  | at least 0.9 | schematic | 0.9983 | 0.9969 | 0.9985 | 0.9978 |
-| Clocking cell, 200 fF on reset: releasing clock edge to reset falling | ns | at most 5 | schematic | 0.8205 | 1.321 | 1.309 | 0.6292 |
+| Clocking cell: lowest reset level from 1.2 V of a supply ramp until bgood rises, fraction of the supply, enable tied high |  | at least 0.9 | schematic | 0.9983 | 0.9968 | 0.9985 | 0.9978 |
+| Clocking cell, 200 fF on reset: releasing clock edge to reset falling | ns | at most 5 | schematic | 0.822 | 1.322 | 1.311 | 0.6306 |
+| Clocking cell, one inv_1 on ready: highest ready level from 1.2 V of a supply ramp until bgood rises, fraction of the supply, enable tied high |  | at most 0.1 | schematic | 2.624e-05 | 0.0004405 | 3.531e-05 | 2.541e-05 |
+| Clocking cell, one inv_1 on ready: reset falling to ready rising | ns | at most 5 | schematic | 0.2387 | 0.4514 | 0.3962 | 0.1598 |
 | Clocking cell with mismatch: gated clock edges from bgood rising to reset falling |  | at least 7, at most 8 | schematic | 7 |  |  |  |
 | Clocking cell with mismatch: gated clock edges to reset falling, bgood 0.5 ns before a rising edge |  | at least 7, at most 8 | schematic | 7 |  |  |  |
-| Clocking cell with mismatch: lowest reset level from 1.2 V of a supply ramp until bgood rises, fraction of the supply |  | at least 0.9 | schematic | 0.9982 to 0.9983 |  |  |  |
+| Clocking cell with mismatch: lowest reset level from 1.2 V of a supply ramp until bgood rises, fraction of the supply |  | at least 0.9 | schematic | 0.9983 to 0.9983 |  |  |  |
 | Transistors: decisions against the sign of v2 beyond the quantizer's offset, 256 cycles after 32 |  | at most 0 | extracted | 0 | 0 | 0 | 0 |
 | Transistors with mismatch: decisions against the sign of v2 beyond the quantizer's offset, 256 cycles after 32 |  | at most 0 | extracted | 0 |  |  |  |
-| Transistors: DAC1 charge left by each bit transition whatever its direction, against one cycle of full-scale charge | ppm | at least -200, at most 200 | extracted | 30.62 | -80.43 | 39.87 | -18.35 |
-| Transistors: falling clock edge to the crossing of bit and bit_b, rising bits less falling bits | ps | at least -10, at most 10 | extracted | 1.148 | 1.344 | 1.329 | 0.9346 |
+| Transistors: DAC1 charge left by each bit transition whatever its direction, against one cycle of full-scale charge | ppm | at least -200, at most 200 | extracted | 30.9 | 92.8 | 39.6 | -18.73 |
+| Transistors: falling clock edge to the crossing of bit and bit_b, rising bits less falling bits | ps | at least -10, at most 10 | extracted | 1.148 | 1.935 | 1.326 | 0.9342 |
 | Transistors: fraction of ones at half of full scale after a supply ramp with enable high, sequencer powered up released, 64 cycles after 32 |  | at least 0.73, at most 0.77 | extracted | 0.75 | 0.75 |  |  |
 | Transistors: fraction of ones at half of full scale after a supply ramp with enable high, sequencer powered up cleared, 64 cycles after 32 |  | at least 0.73, at most 0.77 | extracted | 0.75 | 0.75 |  |  |
 | Transistors: decisions against the sign of v2 after a supply ramp, 64 cycles after 32 |  | at most 0 | extracted | 0 | 0 |  |  |
 | Transistors: enable to first valid bit, clock stopped before enable and running again from 1 us after it | us | at most 2 | extracted | 1.367 | 1.416 | 1.416 | 1.367 |
-| Transistors: supply current in sleep, entered with the clock stopped low or high, from the intended start or with the bias loops latched on, or at power-up with the clock high and its gate open or closed | uA | at least -0.1, at most 2 | extracted | 0.00297 to 0.005117 | -0.002954 to 0.0003481 | 0.01097 to 0.01479 | 0.995 to 0.9966 |
-| Transistors with mismatch: supply current in sleep, every way of entering it | uA | at least -0.1, at most 2 | extracted | 0.002868 to 0.005611 |  |  |  |
+| Transistors: supply current in sleep, entered with the clock stopped low or high, from the intended start or with the bias loops latched on, or at power-up with the clock high and its gate open or closed | uA | at least -0.1, at most 2 | extracted | 0.002973 to 0.005121 | -0.002952 to 0.00035 | 0.01097 to 0.0148 | 0.9951 to 0.9967 |
+| Transistors with mismatch: supply current in sleep, every way of entering it | uA | at least -0.1, at most 2 | extracted | 0.002264 to 0.005699 |  |  |  |
 | Transistors: enable to first valid bit after a sleep entered with the clock stopped high, or started with the bias loops latched on | us | at most 2 | extracted |  | 1.172 to 1.27 |  |  |
 
 Sleep current per way of entering sleep (uA, extracted first integrator):
 
 | Sequence | typical | slow | slow_hot | fast |
 |---|---|---|---|---|
-| 0: converting, clock stopped low, then enable low | 0.005097 | 0.000272 | 0.01415 | 0.9966 |
-| 1: converting, clock stopped high, then enable low | 0.005069 | 0.0002646 | 0.01417 | 0.9966 |
-| 2: asleep from the intended start | 0.005117 | 0.0003481 | 0.01479 | 0.9963 |
-| 3: asleep from every bias loop latched on | 0.00297 | -0.002954 | 0.01097 | 0.995 |
-| 4: supply ramp, enable low, clock high, gate latch open | 0.004713 | -0.0005048 | 0.01319 | 0.9962 |
-| 5: supply ramp, enable low, clock high, gate latch closed | 0.004701 | -0.0005158 | 0.01318 | 0.9961 |
+| 0: converting, clock stopped low, then enable low | 0.005069 | 0.0002538 | 0.01416 | 0.9967 |
+| 1: converting, clock stopped high, then enable low | 0.005088 | 0.0002928 | 0.01415 | 0.9967 |
+| 2: asleep from the intended start | 0.005121 | 0.00035 | 0.0148 | 0.9963 |
+| 3: asleep from every bias loop latched on | 0.002973 | -0.002952 | 0.01097 | 0.9951 |
+| 4: supply ramp, enable low, clock high, gate latch open | 0.004717 | -0.0005033 | 0.01319 | 0.9962 |
+| 5: supply ramp, enable low, clock high, gate latch closed | 0.004704 | -0.0005142 | 0.01318 | 0.9962 |
 <!-- end of figures -->
 
 ## Accuracy

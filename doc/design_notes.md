@@ -683,6 +683,31 @@ The whole-modulator benches (modulator, wake, sleep, transitions, powerup) fell 
 
 Hosts of this kind differ in speed. This session's host (AMD EPYC at 2.0 GHz) ran one powerup run at typical alone in 236 s on the commit before the ready port (7540bd3) and in 231 s with it, side by side, against 86 s for the slowest powerup run of the two-core run above, and the decimator flow in 4:14 and 4:23 against 2:53. At patience 1 its powerup runs of `signoff sim` ran past their 3-minute time-out, on either commit, and its modulator runs past their 7 minutes with other runs beside them. All three configurations now triple their time-outs (patience = 3), so a run that hangs holds the sign-off for at most three times its bench's minutes.
 
+`.ci/run` on a clean clone of 86d60b9 with an empty HOME, on six cores of this host (`taskset -c 2-7`) while a two-core run of the same commit used cores 0 and 1, ran from 2026-12-23 23:07:46 to 2026-12-24 00:20:28 UTC (4,362 s, 73 minutes) and exited 0. 99 tests passed, `signoff/integrator1.toml` ended in SIGNOFF PASS, `signoff/kawa_tally.toml` in SIGNOFF OPEN with 51 of 51 rows met (3,594 s in its spec check) and 3 of 4 planted faults caught (dac2_ninth_of_idac is the listed miss), and `signoff/crossed.toml` in SIGNOFF PASS (300 s). The README results and the datasheet figures come from this run. The time of each run is taken from its folder, from the command file to the last file written:
+
+| Configuration | Bench | Runs | Sum (s) | Slowest (s) |
+|---|---|---|---|---|
+| kawa_tally | modulator | 18 | 12,494 | 893 |
+| kawa_tally | sleep | 62 | 2,186 | 195 |
+| kawa_tally | wake | 14 | 1,805 | 153 |
+| kawa_tally | transitions | 4 | 1,240 | 368 |
+| kawa_tally | powerup | 4 | 991 | 272 |
+| kawa_tally | sequencing | 10 | 644 | 75 |
+| kawa_tally | offset | 12 | 377 | 37 |
+| kawa_tally | decimator_flow | 1 | 296 | 296 |
+| kawa_tally | model | 2 | 236 | 127 |
+| kawa_tally | dac1 | 4 | 172 | 59 |
+| kawa_tally | quantizer | 1 | 106 | 106 |
+| kawa_tally | integrator1_loops, integrator2_loops, noise, bias_loop, bias_startup, decimator | 21 | 223 | 35 |
+| crossed | quantizer | 6 | 586 | 123 |
+| crossed | sequencing | 6 | 400 | 87 |
+| crossed | dac1 | 6 | 351 | 139 |
+| crossed | integrator1_loops, integrator2_loops, noise, bias_loop, bias_startup | 30 | 313 | 56 |
+
+The main configuration's runs sum to 20,770 s, 3.1 times the 6,782 s of the two-core run on the host that set the time-outs. Its model bench reads 78.96 dB at slow against 79.36 dB before the ready port. Every fitted parameter agrees with the earlier run to the digits printed, and a private run of the commit before the port read 79.36 dB again, so the loop model moves by 0.4 dB for a change of the quantizer timing deck below those digits (see Scatter between records).
+
+The first clean-clone run, of cb648f8 to 8ce889e, failed in the model bench: its quantizer timing deck still instantiated the clocking cell without ready, so every model run stopped with too few subcircuit parameters. Commit 86d60b9 gives that deck the port.
+
 ### Earlier work: KLU and the sleep bench
 
 This section and the next two describe the configuration before the two-core work, with the seven-flip-flop sequencer.
