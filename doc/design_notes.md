@@ -706,6 +706,8 @@ Hosts of this kind differ in speed. This session's host (AMD EPYC at 2.0 GHz) ra
 
 The main configuration's runs sum to 20,770 s, 3.1 times the 6,782 s of the two-core run on the host that set the time-outs. Its model bench reads 78.96 dB at slow against 79.36 dB before the ready port. Every fitted parameter agrees with the earlier run to the digits printed, and a private run of the commit before the port read 79.36 dB again, so the loop model moves by 0.4 dB for a change of the quantizer timing deck below those digits (see Scatter between records).
 
+The two-core run of 86d60b9 on cores 0 and 1 (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME), beside the six-core run for its first 73 minutes, ran from 2026-12-23 23:06:16 to 2026-12-24 01:49:48 UTC (9,812 s, 164 minutes) and exited 0 with the same verdicts: 99 tests passed, integrator1 SIGNOFF PASS, kawa_tally SIGNOFF OPEN with 51 of 51 rows (8,504 s in its spec check, 522 s in its faults) and the listed dac2 miss, crossed SIGNOFF PASS (686 s). Its main runs sum to 16,941 s, the modulator's 18 runs 10,861 s (slowest 786 s), sleep 1,629 s, wake 1,408 s, transitions 805 s, powerup 747 s and the decimator flow 323 s. On this host the two-core CI lands above its 120 minutes, and run_cost stays in `signoff/pending`.
+
 The first clean-clone run, of cb648f8 to 8ce889e, failed in the model bench: its quantizer timing deck still instantiated the clocking cell without ready, so every model run stopped with too few subcircuit parameters. Commit 86d60b9 gives that deck the port.
 
 ### Earlier work: KLU and the sleep bench
