@@ -41,8 +41,8 @@ flow:
 # Logic: the decimator testbench and its routed flow
 logic: decimator flow
 
-# Measurement tests, the layout, then the whole sign-off
-test: pytest layout signoff
+# The layout, which the model tests simulate, then the measurement tests and the whole sign-off
+test: layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests

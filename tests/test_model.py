@@ -1,8 +1,9 @@
 """Tests of the loop model and of its block data."""
 
 import dataclasses
-import gzip
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -10,8 +11,9 @@ import pytest
 
 from kawa_tally import model, model_bench, raw
 
-CASES = Path(__file__).parent / "cases"
-BLOCKS = CASES / "model_blocks"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+BLOCK_FILES = ("model_ac.raw", "model_step.raw", "model_quantizer.raw", "blocks_ac.log")
 SHORT = 16384
 
 # Second order, one bit, OSR 128, -6 dBFS: (A^2/2) / ((2^2/12) * pi^4 / (5 * OSR^5))
@@ -42,13 +44,25 @@ def textbook():
     return model.textbook()
 
 
+@pytest.fixture(scope="module")
+def block_runs(tmp_path_factory):
+    """The model bench at typical, run once for this module, with its block runs left in its folder."""
+    out = tmp_path_factory.mktemp("model_bench")
+    print("running the model bench at typical for its block runs")
+    done = subprocess.run(["signoff", "sim", "signoff/kawa_tally.toml", "model", "--corner", "typical", "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    folder = out / "spec" / "model" / "typical"
+    missing = [name for name in BLOCK_FILES if not (folder / name).is_file()]
+    if done.returncode != 0 or missing:
+        pytest.fail(f"the model bench left no {', '.join(missing) or 'failure-free run'}:\n{done.stdout}{done.stderr}")
+    return folder
+
+
 @pytest.fixture
-def runs(tmp_path):
-    """The block runs of the typical corner, unpacked into a run folder."""
-    for packed in BLOCKS.glob("*.gz"):
-        with gzip.open(packed) as source, open(tmp_path / packed.stem, "wb") as target:
-            shutil.copyfileobj(source, target)
-    shutil.copy(BLOCKS / "blocks_ac.log", tmp_path)
+def runs(block_runs, tmp_path):
+    """A copy of the block runs of the typical corner, which a test may spoil."""
+    for name in BLOCK_FILES:
+        shutil.copy(block_runs / name, tmp_path)
     return tmp_path
 
 
@@ -139,7 +153,7 @@ def test_typical_runs_give_plausible_blocks(runs):
         assert decibels <= model_bench.FIT_ERROR_DB and degrees <= model_bench.FIT_ERROR_DEG
 
 
-@pytest.mark.parametrize("name", ["model_ac.raw", "model_step.raw", "model_quantizer.raw", "blocks_ac.log"])
+@pytest.mark.parametrize("name", BLOCK_FILES)
 def test_missing_block_data_raises(runs, name):
     print(f"without {name}")
     (runs / name).unlink()
@@ -159,7 +173,9 @@ def test_truncated_raw_raises(runs, name):
 def test_garbled_log_raises(runs):
     print("with a DAC current that is not a number")
     log = runs / "blocks_ac.log"
-    log.write_text(log.read_text().replace("value lserv1n_i 2.65298E-08", "value lserv1n_i nan"))
+    garbled, count = re.subn(r"^value lserv1n_i \S+$", "value lserv1n_i nan", log.read_text(), flags=re.M)
+    assert count == 1, "the log holds no single DAC current line to garble"
+    log.write_text(garbled)
     with pytest.raises(model_bench.BenchError):
         model_bench.blocks_from_runs(runs, 1.8)
 

@@ -122,7 +122,7 @@ Run the decimator's testbench and its routed flow (see Decimator below):
 
     make logic
 
-Run the measurement tests, the layout, and the whole sign-off: first `signoff/integrator1.toml` (the drawn first integrator alone: DRC, LVS and its phase margin on the extracted netlist at every corner), then `signoff/kawa_tally.toml` (the specification's rows at the locked corners) and `signoff/crossed.toml` (each block's shortest benches at corners where process, supply, temperature and passives pull against each other):
+Draw the layout, run the measurement tests (the model tests run the model bench at typical), and run the whole sign-off: first `signoff/integrator1.toml` (the drawn first integrator alone: DRC, LVS and its phase margin on the extracted netlist at every corner), then `signoff/kawa_tally.toml` (the specification's rows at the locked corners) and `signoff/crossed.toml` (each block's shortest benches at corners where process, supply, temperature and passives pull against each other):
 
     make test
 

@@ -955,7 +955,7 @@ The model meets the 70 dB of model_sndr and the 76 dB stretch at slow. Every fra
 
 The CPU times come from `/usr/bin/time` around the runs above on the shared 8-core host. Two earlier runs of the same code took 60.8 s and 73.9 s.
 
-`tests/test_model.py` checks the model against ideal blocks (`model.textbook`), whose loop filter gives the noise transfer (1 - 1/z)^2. The SQNR at -6 dBFS must lie within 6 dB below and 2 dB above the 88.2 dB of the linear theory for a second-order one-bit modulator at OSR 128, and within 2 dB of a discrete-time modulator with that noise transfer (84.5 dB and 85.1 dB now). Each fraction of ones must lie within 1/256 of 0.25, 0.5 and 0.75. Halving the OTA gain from 10, doubling the excess delay from 6 ns or doubling the hysteresis from 20 mV must lower the SQNR, and the last two must raise the peak of v2. The stored typical block runs in `tests/cases/model_blocks` must fit within the bench's limits, and each missing, cut or garbled file, an out-of-range parameter and a deck that fails in ngspice must raise.
+`tests/test_model.py` checks the model against ideal blocks (`model.textbook`), whose loop filter gives the noise transfer (1 - 1/z)^2. The SQNR at -6 dBFS must lie within 6 dB below and 2 dB above the 88.2 dB of the linear theory for a second-order one-bit modulator at OSR 128, and within 2 dB of a discrete-time modulator with that noise transfer (84.5 dB and 85.1 dB now). Each fraction of ones must lie within 1/256 of 0.25, 0.5 and 0.75. Halving the OTA gain from 10, doubling the excess delay from 6 ns or doubling the hysteresis from 20 mV must lower the SQNR, and the last two must raise the peak of v2. The block runs of the model bench at typical, which the test makes once with `signoff sim signoff/kawa_tally.toml model --corner typical` in a folder of its own, must fit within the bench's limits, and each missing, cut or garbled file, an out-of-range parameter and a deck that fails in ngspice must raise.
 
 ### Failures and fixes
 
