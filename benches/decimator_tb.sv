@@ -229,6 +229,13 @@ module decimator_tb;
     check_asleep("1 ns after enable fell");
   endtask
 
+  // Sleep after a conversion, and check that the outputs stay cleared with the clock running
+  task automatic end_conversion();
+    lower_enable();
+    repeat (5) @(negedge clk);
+    check_asleep("5 cycles after enable fell");
+  endtask
+
   // Run until the last word and report it
   task automatic finish_conversion();
     wait (edge_count - sync_edge >= CYCLES);
@@ -250,9 +257,7 @@ module decimator_tb;
              name, phase, WAKE_EDGES);
     raise_enable(phase);
     finish_conversion();
-    lower_enable();
-    repeat (5) @(negedge clk);
-    check_asleep("5 cycles after enable fell");
+    end_conversion();
   endtask
 
   // Sleep with the clock stopped at level, then wake with the clock restarted
@@ -287,9 +292,7 @@ module decimator_tb;
     check_asleep("after enable rose with the clock stopped");
     clock_running = 1'b1;
     finish_conversion();
-    lower_enable();
-    repeat (5) @(negedge clk);
-    check_asleep("5 cycles after enable fell");
+    end_conversion();
   endtask
 
   // Enable low for a few nanoseconds between two edges
@@ -306,8 +309,7 @@ module decimator_tb;
     #4;
     start_conversion(WAKE_EDGES, 0.2);
     finish_conversion();
-    lower_enable();
-    repeat (5) @(negedge clk);
+    end_conversion();
   endtask
 
   // Power-up with enable already high and the clock running from the start
@@ -361,9 +363,7 @@ module decimator_tb;
     clock_running = 1'b1;
     finish_conversion();
     first_checked_edge = 0;
-    lower_enable();
-    repeat (5) @(negedge clk);
-    check_asleep("5 cycles after enable fell");
+    end_conversion();
   endtask
 
   // Modulator bits from the file named by +bits=, one a line after // comments
