@@ -426,6 +426,10 @@ KLU was checked the same way, on the circuits with the AND in the clocking cell 
 
 The 0.1 ns runs took 752 to 843 s each. KLU made the same decisions as the sparse solver to ties at edges 125 (typical, 0.5), 126 (fast, -0.5) and 189 (fast, 0.5), and stayed within about 1 mV of the 0.1 ns runs' v2 before their first tie, while bypass drifted 15 to 23 mV away within 26 cycles. None of these runs fell back to a transient operating point. KLU reached the sleeping operating point directly at typical -0.5, through dynamic gmin stepping at fast and slow, and through source stepping after gmin stepping failed at typical 0 and 0.5 and at slow_hot. In the whole sign-off run that followed (make test, 2026-12-22 from 01:29 UTC), three KLU runs reached their operating point only through ngspice's transient fallback, after dynamic gmin stepping, true gmin stepping and source stepping had failed: the modulator at slow_hot and -0.5, and sleep sequences 0 and 2 of mismatch sample 6. The sparse solver solved the same three decks directly, and spice3 gmin stepping with 100 steps (`.option gminsteps=100 srcsteps=100`) solved them with KLU, so the modulator, wake and sleep benches set that option. Before the sleep repair, KLU's operating point at slow was the latched sleep state that the repair removed. At typical, 0.5 and six mismatch samples, KLU gave ones of 0.746 to 0.75, no wrong decision and 1.131 to 1.166 mW. After the first tie the v1 and v2 peaks depend on the way each tie went: at fast and 0.5, the 0.1 ns run reads 0.202 and 0.189 V, KLU 0.200 and 0.181 V, and the sparse solver under the 0.5 ns limit 0.176 and 0.145 V.
 
+### Swing scatter at fast and -0.5 of full scale
+
+The clean-clone runs with the clocking cell's ready inverter read the integrator swing at fast and -0.5 of full scale as 0.201 V (v1) and 0.185 V (v2), against 0.171 and 0.129 V before. A private `signoff sim signoff/kawa_tally.toml modulator --corner fast --at input_fraction=-0.5 --samples 0` on 86d60b9 and the same deck of 7540bd3 (run in ngspice directly, past the old time-out) made the same decisions up to cycle 201 and parted from cycle 202, with 0.254 of ones in both windows. Reset and ready are static through the window, so the two runs are two realisations of the same loop, and the larger peak comes from a later run of zeros that the earlier record did not reach. The swing row (at most 0.25 V) therefore holds with about 0.05 V of margin at fast, not the 0.08 V that the earlier record showed.
+
 ### Power-up, wake and a late clock
 
 The `powerup` bench ramps the supply from 0 V in 0.5 us with enable rising along with it, from every node at 0 V, and counts 64 bits after cycle 32 (128 until the two-core work), with the decisions against v2 checked as in the `modulator` bench. Initial conditions on the storage nodes of the clocking cell's four sequencer stages force their power-up state: with released=1 the stages come up at 0001, the state that drives reset low, and with released=0 at 0000. With the former seven dfrtp_1 flip-flops, a private copy of the run at slow with its reset saved showed reset at 0.19 V at 300 ns into the ramp with released=1 against 0.46 V with released=0, so the forcing took hold, and in both cases the clear from bias-good had raised reset to the supply by 500 ns. That copy was not run again with the new stages. Both cases then convert (ones 0.75 at typical and at slow, no wrong decision), held by the project rows `powerup_released`, `powerup_cleared` and `powerup_decisions`.
